@@ -1,0 +1,77 @@
+# sram16x16 build and check targets
+
+ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+VERILATOR ?= verilator
+YOSYS     ?= yosys
+IVERILOG  ?= iverilog
+VVP       ?= vvp
+NGSPICE   ?= ngspice
+VLNGGEN   ?= /usr/local/share/ngspice/scripts/vlnggen
+
+SEQUENCER_RTL := rtl/sram_sequencer.sv
+COSIM_RTL     := $(SEQUENCER_RTL) rtl/sram_sequencer_cosim.sv
+
+BUILD     := build
+COSIM_DIR := $(BUILD)/cosim
+COSIM_LIB := $(COSIM_DIR)/sram_sequencer_cosim.so
+SYNTH_DIR := $(BUILD)/synth
+RESET_DIR := $(BUILD)/reset
+
+.PHONY: all netlists cosim lint synth-check reset-run reset-test test checkerboard signoff clean
+
+all: netlists cosim
+
+# generated netlists and benches
+netlists:
+	python3 scripts/gen_array.py
+	python3 scripts/gen_io.py
+	python3 scripts/gen_top.py
+	python3 scripts/gen_benches.py
+
+# the project's own tests
+test: cosim
+	python3 -m pytest -q tests
+
+# main job: the checkerboard and its inverse at the typical corner
+checkerboard: netlists cosim
+	signoff sim signoff/sram16x16.toml macro_rw --corner tt
+
+signoff: netlists cosim
+	signoff run signoff/sram16x16.toml
+
+# co-simulation library
+# vlnggen names its output after the first .v source, so with .sv sources it writes .so and
+# _obj_dir. It also refuses a folder holding an inputs.h, so the folder is rebuilt from empty.
+# Without --x-initial-edge, Verilator sees no edge on an RSTN held low from time zero, and the
+# reset state would wait for the first CLK edge.
+cosim: $(COSIM_LIB)
+
+$(COSIM_LIB): $(COSIM_RTL) Makefile
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && $(NGSPICE) $(VLNGGEN) -- --x-initial-edge --top-module sram_sequencer_cosim --build-jobs 2 \
+		$(addprefix $(ROOT)/,$(COSIM_RTL))
+	mv $(COSIM_DIR)/.so $@
+
+# checks
+lint:
+	$(VERILATOR) --lint-only -Wall --top-module sram_sequencer_cosim $(COSIM_RTL)
+
+synth-check:
+	mkdir -p $(SYNTH_DIR)
+	$(YOSYS) -q -l $(SYNTH_DIR)/sram_sequencer.log \
+		-p 'read_slang $(SEQUENCER_RTL); synth -top sram_sequencer; check -assert; tee -q -o $(SYNTH_DIR)/sram_sequencer.stat stat'
+	@awk '$$2 == "cells" { print "synth_cells = " $$1; exit }' $(SYNTH_DIR)/sram_sequencer.stat
+
+# reset-run prints the figure for sign-off; reset-test also fails on any unknown output
+reset-run:
+	mkdir -p $(RESET_DIR)
+	$(IVERILOG) -g2012 -Wall -o $(RESET_DIR)/reset_tb.vvp tb/reset_tb.sv $(SEQUENCER_RTL)
+	$(VVP) -n $(RESET_DIR)/reset_tb.vvp | tee $(RESET_DIR)/reset.log
+
+reset-test: reset-run
+	grep -q '^unknown_outputs = 0$$' $(RESET_DIR)/reset.log
+
+clean:
+	rm -rf $(BUILD)

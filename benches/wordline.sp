@@ -1,0 +1,298 @@
+.title sram_wordline with decoder, replica and array: a boosted read then a write on adjacent rows
+
+.include circuits/sram_bitcell.sp
+.include circuits/sram_array.sp
+.include circuits/sram_precharge.sp
+.include circuits/sram_sense_amp.sp
+.include circuits/sram_row_decoder.sp
+.include circuits/sram_word_driver.sp
+.include circuits/sram_boost.sp
+.include circuits/sram_wordline.sp
+.include circuits/sram_replica.sp
+
+* input buffer on VDD
+.subckt source_buffer in out vdd vss
+Xfirst_p mid in vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ fanout about four
+Xfirst_n mid in vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fanout about four
+Xlast_p out mid vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ edges near 100 ps on WLEN and PREN
+Xlast_n out mid vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half the pfet
+.ends source_buffer
+
+* supplies
+vvdd vdd 0 {vdd}
+vvddp vddp 0 {vdd}
+
+* access timing: read row 5 in the first cycle, write row 6 in the second
+.param t0={tlogic*1e-9} edge=0.1n cycle=20n
+.param t_on={t0+1n} t_off={t0+10n} t_restore={t0+11.5n}
+.param t_end={cycle+t_restore+1.5n}
+
+* sources, 1 kohm each, into the buffers
+va0 a0_source 0 PWL(0 0 {t0} 0 {t0+edge} {vdd} {cycle+t0} {vdd} {cycle+t0+edge} 0)
+ra0 a0_source a0_in 1k
+xbuffer_a0 a0_in A0 vdd 0 source_buffer
+van0 an0_source 0 PWL(0 {vdd} {t0} {vdd} {t0+edge} 0 {cycle+t0} 0 {cycle+t0+edge} {vdd})
+ran0 an0_source an0_in 1k
+xbuffer_an0 an0_in AN0 vdd 0 source_buffer
+va1 a1_source 0 PWL(0 0 {cycle+t0} 0 {cycle+t0+edge} {vdd})
+ra1 a1_source a1_in 1k
+xbuffer_a1 a1_in A1 vdd 0 source_buffer
+van1 an1_source 0 PWL(0 {vdd} {cycle+t0} {vdd} {cycle+t0+edge} 0)
+ran1 an1_source an1_in 1k
+xbuffer_an1 an1_in AN1 vdd 0 source_buffer
+va2 a2_source 0 PWL(0 0 {t0} 0 {t0+edge} {vdd})
+ra2 a2_source a2_in 1k
+xbuffer_a2 a2_in A2 vdd 0 source_buffer
+van2 an2_source 0 PWL(0 {vdd} {t0} {vdd} {t0+edge} 0)
+ran2 an2_source an2_in 1k
+xbuffer_an2 an2_in AN2 vdd 0 source_buffer
+va3 a3_source 0 PWL(0 0)
+ra3 a3_source a3_in 1k
+xbuffer_a3 a3_in A3 vdd 0 source_buffer
+van3 an3_source 0 PWL(0 {vdd})
+ran3 an3_source an3_in 1k
+xbuffer_an3 an3_in AN3 vdd 0 source_buffer
+vwlen wlen_source 0 PWL(0 0 {t_on} 0 {t_on+edge} {vdd} {t_off} {vdd} {t_off+edge} 0 {cycle+t_on} 0 {cycle+t_on+edge} {vdd} {cycle+t_off} {vdd} {cycle+t_off+edge} 0)
+rwlen wlen_source wlen_in 1k
+xbuffer_wlen wlen_in WLEN vdd 0 source_buffer
+vrd rd_source 0 PWL(0 0 {t0} 0 {t0+edge} {vdd} {t_off} {vdd} {t_off+edge} 0)
+rrd rd_source rd_in 1k
+xbuffer_rd rd_in RD vdd 0 source_buffer
+vpren pren_source 0 PWL(0 0 {t0} 0 {t0+edge} {vdd} {t_restore} {vdd} {t_restore+edge} 0 {cycle+t0} 0 {cycle+t0+edge} {vdd} {cycle+t_restore} {vdd} {cycle+t_restore+edge} 0)
+rpren pren_source pren_in 1k
+xbuffer_pren pren_in PREN vdd 0 source_buffer
+vclamp clamp_source 0 PWL(0 0)
+rclamp clamp_source clamp_in 1k
+xbuffer_clamp clamp_in CLAMP vdd 0 source_buffer
+
+* decoder, core and replica
+xdecoder A0 A1 A2 A3 AN0 AN1 AN2 AN3 WLEN SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15 vddp 0 sram_row_decoder
+xcore SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15 STEP CLAMP WLR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BOOST VB vddp 0 sram_wordline
+xreplica PREN WLEN RD BOOST CLAMP WLR SAE STEP VB vddp 0 sram_replica
+
+* array with its bitline precharge and sense amplifiers
+xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 vdd 0 sram_array
+xprecharge0 BL0 BLB0 PREN vddp sram_precharge
+xprecharge1 BL1 BLB1 PREN vddp sram_precharge
+xprecharge2 BL2 BLB2 PREN vddp sram_precharge
+xprecharge3 BL3 BLB3 PREN vddp sram_precharge
+xprecharge4 BL4 BLB4 PREN vddp sram_precharge
+xprecharge5 BL5 BLB5 PREN vddp sram_precharge
+xprecharge6 BL6 BLB6 PREN vddp sram_precharge
+xprecharge7 BL7 BLB7 PREN vddp sram_precharge
+xprecharge8 BL8 BLB8 PREN vddp sram_precharge
+xprecharge9 BL9 BLB9 PREN vddp sram_precharge
+xprecharge10 BL10 BLB10 PREN vddp sram_precharge
+xprecharge11 BL11 BLB11 PREN vddp sram_precharge
+xprecharge12 BL12 BLB12 PREN vddp sram_precharge
+xprecharge13 BL13 BLB13 PREN vddp sram_precharge
+xprecharge14 BL14 BLB14 PREN vddp sram_precharge
+xprecharge15 BL15 BLB15 PREN vddp sram_precharge
+xsense0 BL0 BLB0 SAE SO0 SON0 vddp 0 sram_sense_amp
+xsense1 BL1 BLB1 SAE SO1 SON1 vddp 0 sram_sense_amp
+xsense2 BL2 BLB2 SAE SO2 SON2 vddp 0 sram_sense_amp
+xsense3 BL3 BLB3 SAE SO3 SON3 vddp 0 sram_sense_amp
+xsense4 BL4 BLB4 SAE SO4 SON4 vddp 0 sram_sense_amp
+xsense5 BL5 BLB5 SAE SO5 SON5 vddp 0 sram_sense_amp
+xsense6 BL6 BLB6 SAE SO6 SON6 vddp 0 sram_sense_amp
+xsense7 BL7 BLB7 SAE SO7 SON7 vddp 0 sram_sense_amp
+xsense8 BL8 BLB8 SAE SO8 SON8 vddp 0 sram_sense_amp
+xsense9 BL9 BLB9 SAE SO9 SON9 vddp 0 sram_sense_amp
+xsense10 BL10 BLB10 SAE SO10 SON10 vddp 0 sram_sense_amp
+xsense11 BL11 BLB11 SAE SO11 SON11 vddp 0 sram_sense_amp
+xsense12 BL12 BLB12 SAE SO12 SON12 vddp 0 sram_sense_amp
+xsense13 BL13 BLB13 SAE SO13 SON13 vddp 0 sram_sense_amp
+xsense14 BL14 BLB14 SAE SO14 SON14 vddp 0 sram_sense_amp
+xsense15 BL15 BLB15 SAE SO15 SON15 vddp 0 sram_sense_amp
+
+* checkerboard in the array
+.ic v(xarray.xc0_0.q)=0 v(xarray.xc0_0.qb)={vdd} v(xarray.xc0_1.q)={vdd} v(xarray.xc0_1.qb)=0 v(xarray.xc0_2.q)=0 v(xarray.xc0_2.qb)={vdd} v(xarray.xc0_3.q)={vdd} v(xarray.xc0_3.qb)=0 v(xarray.xc0_4.q)=0 v(xarray.xc0_4.qb)={vdd} v(xarray.xc0_5.q)={vdd} v(xarray.xc0_5.qb)=0 v(xarray.xc0_6.q)=0 v(xarray.xc0_6.qb)={vdd} v(xarray.xc0_7.q)={vdd} v(xarray.xc0_7.qb)=0 v(xarray.xc0_8.q)=0 v(xarray.xc0_8.qb)={vdd} v(xarray.xc0_9.q)={vdd} v(xarray.xc0_9.qb)=0 v(xarray.xc0_10.q)=0 v(xarray.xc0_10.qb)={vdd} v(xarray.xc0_11.q)={vdd} v(xarray.xc0_11.qb)=0 v(xarray.xc0_12.q)=0 v(xarray.xc0_12.qb)={vdd} v(xarray.xc0_13.q)={vdd} v(xarray.xc0_13.qb)=0 v(xarray.xc0_14.q)=0 v(xarray.xc0_14.qb)={vdd} v(xarray.xc0_15.q)={vdd} v(xarray.xc0_15.qb)=0
+.ic v(xarray.xc1_0.q)={vdd} v(xarray.xc1_0.qb)=0 v(xarray.xc1_1.q)=0 v(xarray.xc1_1.qb)={vdd} v(xarray.xc1_2.q)={vdd} v(xarray.xc1_2.qb)=0 v(xarray.xc1_3.q)=0 v(xarray.xc1_3.qb)={vdd} v(xarray.xc1_4.q)={vdd} v(xarray.xc1_4.qb)=0 v(xarray.xc1_5.q)=0 v(xarray.xc1_5.qb)={vdd} v(xarray.xc1_6.q)={vdd} v(xarray.xc1_6.qb)=0 v(xarray.xc1_7.q)=0 v(xarray.xc1_7.qb)={vdd} v(xarray.xc1_8.q)={vdd} v(xarray.xc1_8.qb)=0 v(xarray.xc1_9.q)=0 v(xarray.xc1_9.qb)={vdd} v(xarray.xc1_10.q)={vdd} v(xarray.xc1_10.qb)=0 v(xarray.xc1_11.q)=0 v(xarray.xc1_11.qb)={vdd} v(xarray.xc1_12.q)={vdd} v(xarray.xc1_12.qb)=0 v(xarray.xc1_13.q)=0 v(xarray.xc1_13.qb)={vdd} v(xarray.xc1_14.q)={vdd} v(xarray.xc1_14.qb)=0 v(xarray.xc1_15.q)=0 v(xarray.xc1_15.qb)={vdd}
+.ic v(xarray.xc2_0.q)=0 v(xarray.xc2_0.qb)={vdd} v(xarray.xc2_1.q)={vdd} v(xarray.xc2_1.qb)=0 v(xarray.xc2_2.q)=0 v(xarray.xc2_2.qb)={vdd} v(xarray.xc2_3.q)={vdd} v(xarray.xc2_3.qb)=0 v(xarray.xc2_4.q)=0 v(xarray.xc2_4.qb)={vdd} v(xarray.xc2_5.q)={vdd} v(xarray.xc2_5.qb)=0 v(xarray.xc2_6.q)=0 v(xarray.xc2_6.qb)={vdd} v(xarray.xc2_7.q)={vdd} v(xarray.xc2_7.qb)=0 v(xarray.xc2_8.q)=0 v(xarray.xc2_8.qb)={vdd} v(xarray.xc2_9.q)={vdd} v(xarray.xc2_9.qb)=0 v(xarray.xc2_10.q)=0 v(xarray.xc2_10.qb)={vdd} v(xarray.xc2_11.q)={vdd} v(xarray.xc2_11.qb)=0 v(xarray.xc2_12.q)=0 v(xarray.xc2_12.qb)={vdd} v(xarray.xc2_13.q)={vdd} v(xarray.xc2_13.qb)=0 v(xarray.xc2_14.q)=0 v(xarray.xc2_14.qb)={vdd} v(xarray.xc2_15.q)={vdd} v(xarray.xc2_15.qb)=0
+.ic v(xarray.xc3_0.q)={vdd} v(xarray.xc3_0.qb)=0 v(xarray.xc3_1.q)=0 v(xarray.xc3_1.qb)={vdd} v(xarray.xc3_2.q)={vdd} v(xarray.xc3_2.qb)=0 v(xarray.xc3_3.q)=0 v(xarray.xc3_3.qb)={vdd} v(xarray.xc3_4.q)={vdd} v(xarray.xc3_4.qb)=0 v(xarray.xc3_5.q)=0 v(xarray.xc3_5.qb)={vdd} v(xarray.xc3_6.q)={vdd} v(xarray.xc3_6.qb)=0 v(xarray.xc3_7.q)=0 v(xarray.xc3_7.qb)={vdd} v(xarray.xc3_8.q)={vdd} v(xarray.xc3_8.qb)=0 v(xarray.xc3_9.q)=0 v(xarray.xc3_9.qb)={vdd} v(xarray.xc3_10.q)={vdd} v(xarray.xc3_10.qb)=0 v(xarray.xc3_11.q)=0 v(xarray.xc3_11.qb)={vdd} v(xarray.xc3_12.q)={vdd} v(xarray.xc3_12.qb)=0 v(xarray.xc3_13.q)=0 v(xarray.xc3_13.qb)={vdd} v(xarray.xc3_14.q)={vdd} v(xarray.xc3_14.qb)=0 v(xarray.xc3_15.q)=0 v(xarray.xc3_15.qb)={vdd}
+.ic v(xarray.xc4_0.q)=0 v(xarray.xc4_0.qb)={vdd} v(xarray.xc4_1.q)={vdd} v(xarray.xc4_1.qb)=0 v(xarray.xc4_2.q)=0 v(xarray.xc4_2.qb)={vdd} v(xarray.xc4_3.q)={vdd} v(xarray.xc4_3.qb)=0 v(xarray.xc4_4.q)=0 v(xarray.xc4_4.qb)={vdd} v(xarray.xc4_5.q)={vdd} v(xarray.xc4_5.qb)=0 v(xarray.xc4_6.q)=0 v(xarray.xc4_6.qb)={vdd} v(xarray.xc4_7.q)={vdd} v(xarray.xc4_7.qb)=0 v(xarray.xc4_8.q)=0 v(xarray.xc4_8.qb)={vdd} v(xarray.xc4_9.q)={vdd} v(xarray.xc4_9.qb)=0 v(xarray.xc4_10.q)=0 v(xarray.xc4_10.qb)={vdd} v(xarray.xc4_11.q)={vdd} v(xarray.xc4_11.qb)=0 v(xarray.xc4_12.q)=0 v(xarray.xc4_12.qb)={vdd} v(xarray.xc4_13.q)={vdd} v(xarray.xc4_13.qb)=0 v(xarray.xc4_14.q)=0 v(xarray.xc4_14.qb)={vdd} v(xarray.xc4_15.q)={vdd} v(xarray.xc4_15.qb)=0
+.ic v(xarray.xc5_0.q)={vdd} v(xarray.xc5_0.qb)=0 v(xarray.xc5_1.q)=0 v(xarray.xc5_1.qb)={vdd} v(xarray.xc5_2.q)={vdd} v(xarray.xc5_2.qb)=0 v(xarray.xc5_3.q)=0 v(xarray.xc5_3.qb)={vdd} v(xarray.xc5_4.q)={vdd} v(xarray.xc5_4.qb)=0 v(xarray.xc5_5.q)=0 v(xarray.xc5_5.qb)={vdd} v(xarray.xc5_6.q)={vdd} v(xarray.xc5_6.qb)=0 v(xarray.xc5_7.q)=0 v(xarray.xc5_7.qb)={vdd} v(xarray.xc5_8.q)={vdd} v(xarray.xc5_8.qb)=0 v(xarray.xc5_9.q)=0 v(xarray.xc5_9.qb)={vdd} v(xarray.xc5_10.q)={vdd} v(xarray.xc5_10.qb)=0 v(xarray.xc5_11.q)=0 v(xarray.xc5_11.qb)={vdd} v(xarray.xc5_12.q)={vdd} v(xarray.xc5_12.qb)=0 v(xarray.xc5_13.q)=0 v(xarray.xc5_13.qb)={vdd} v(xarray.xc5_14.q)={vdd} v(xarray.xc5_14.qb)=0 v(xarray.xc5_15.q)=0 v(xarray.xc5_15.qb)={vdd}
+.ic v(xarray.xc6_0.q)=0 v(xarray.xc6_0.qb)={vdd} v(xarray.xc6_1.q)={vdd} v(xarray.xc6_1.qb)=0 v(xarray.xc6_2.q)=0 v(xarray.xc6_2.qb)={vdd} v(xarray.xc6_3.q)={vdd} v(xarray.xc6_3.qb)=0 v(xarray.xc6_4.q)=0 v(xarray.xc6_4.qb)={vdd} v(xarray.xc6_5.q)={vdd} v(xarray.xc6_5.qb)=0 v(xarray.xc6_6.q)=0 v(xarray.xc6_6.qb)={vdd} v(xarray.xc6_7.q)={vdd} v(xarray.xc6_7.qb)=0 v(xarray.xc6_8.q)=0 v(xarray.xc6_8.qb)={vdd} v(xarray.xc6_9.q)={vdd} v(xarray.xc6_9.qb)=0 v(xarray.xc6_10.q)=0 v(xarray.xc6_10.qb)={vdd} v(xarray.xc6_11.q)={vdd} v(xarray.xc6_11.qb)=0 v(xarray.xc6_12.q)=0 v(xarray.xc6_12.qb)={vdd} v(xarray.xc6_13.q)={vdd} v(xarray.xc6_13.qb)=0 v(xarray.xc6_14.q)=0 v(xarray.xc6_14.qb)={vdd} v(xarray.xc6_15.q)={vdd} v(xarray.xc6_15.qb)=0
+.ic v(xarray.xc7_0.q)={vdd} v(xarray.xc7_0.qb)=0 v(xarray.xc7_1.q)=0 v(xarray.xc7_1.qb)={vdd} v(xarray.xc7_2.q)={vdd} v(xarray.xc7_2.qb)=0 v(xarray.xc7_3.q)=0 v(xarray.xc7_3.qb)={vdd} v(xarray.xc7_4.q)={vdd} v(xarray.xc7_4.qb)=0 v(xarray.xc7_5.q)=0 v(xarray.xc7_5.qb)={vdd} v(xarray.xc7_6.q)={vdd} v(xarray.xc7_6.qb)=0 v(xarray.xc7_7.q)=0 v(xarray.xc7_7.qb)={vdd} v(xarray.xc7_8.q)={vdd} v(xarray.xc7_8.qb)=0 v(xarray.xc7_9.q)=0 v(xarray.xc7_9.qb)={vdd} v(xarray.xc7_10.q)={vdd} v(xarray.xc7_10.qb)=0 v(xarray.xc7_11.q)=0 v(xarray.xc7_11.qb)={vdd} v(xarray.xc7_12.q)={vdd} v(xarray.xc7_12.qb)=0 v(xarray.xc7_13.q)=0 v(xarray.xc7_13.qb)={vdd} v(xarray.xc7_14.q)={vdd} v(xarray.xc7_14.qb)=0 v(xarray.xc7_15.q)=0 v(xarray.xc7_15.qb)={vdd}
+.ic v(xarray.xc8_0.q)=0 v(xarray.xc8_0.qb)={vdd} v(xarray.xc8_1.q)={vdd} v(xarray.xc8_1.qb)=0 v(xarray.xc8_2.q)=0 v(xarray.xc8_2.qb)={vdd} v(xarray.xc8_3.q)={vdd} v(xarray.xc8_3.qb)=0 v(xarray.xc8_4.q)=0 v(xarray.xc8_4.qb)={vdd} v(xarray.xc8_5.q)={vdd} v(xarray.xc8_5.qb)=0 v(xarray.xc8_6.q)=0 v(xarray.xc8_6.qb)={vdd} v(xarray.xc8_7.q)={vdd} v(xarray.xc8_7.qb)=0 v(xarray.xc8_8.q)=0 v(xarray.xc8_8.qb)={vdd} v(xarray.xc8_9.q)={vdd} v(xarray.xc8_9.qb)=0 v(xarray.xc8_10.q)=0 v(xarray.xc8_10.qb)={vdd} v(xarray.xc8_11.q)={vdd} v(xarray.xc8_11.qb)=0 v(xarray.xc8_12.q)=0 v(xarray.xc8_12.qb)={vdd} v(xarray.xc8_13.q)={vdd} v(xarray.xc8_13.qb)=0 v(xarray.xc8_14.q)=0 v(xarray.xc8_14.qb)={vdd} v(xarray.xc8_15.q)={vdd} v(xarray.xc8_15.qb)=0
+.ic v(xarray.xc9_0.q)={vdd} v(xarray.xc9_0.qb)=0 v(xarray.xc9_1.q)=0 v(xarray.xc9_1.qb)={vdd} v(xarray.xc9_2.q)={vdd} v(xarray.xc9_2.qb)=0 v(xarray.xc9_3.q)=0 v(xarray.xc9_3.qb)={vdd} v(xarray.xc9_4.q)={vdd} v(xarray.xc9_4.qb)=0 v(xarray.xc9_5.q)=0 v(xarray.xc9_5.qb)={vdd} v(xarray.xc9_6.q)={vdd} v(xarray.xc9_6.qb)=0 v(xarray.xc9_7.q)=0 v(xarray.xc9_7.qb)={vdd} v(xarray.xc9_8.q)={vdd} v(xarray.xc9_8.qb)=0 v(xarray.xc9_9.q)=0 v(xarray.xc9_9.qb)={vdd} v(xarray.xc9_10.q)={vdd} v(xarray.xc9_10.qb)=0 v(xarray.xc9_11.q)=0 v(xarray.xc9_11.qb)={vdd} v(xarray.xc9_12.q)={vdd} v(xarray.xc9_12.qb)=0 v(xarray.xc9_13.q)=0 v(xarray.xc9_13.qb)={vdd} v(xarray.xc9_14.q)={vdd} v(xarray.xc9_14.qb)=0 v(xarray.xc9_15.q)=0 v(xarray.xc9_15.qb)={vdd}
+.ic v(xarray.xc10_0.q)=0 v(xarray.xc10_0.qb)={vdd} v(xarray.xc10_1.q)={vdd} v(xarray.xc10_1.qb)=0 v(xarray.xc10_2.q)=0 v(xarray.xc10_2.qb)={vdd} v(xarray.xc10_3.q)={vdd} v(xarray.xc10_3.qb)=0 v(xarray.xc10_4.q)=0 v(xarray.xc10_4.qb)={vdd} v(xarray.xc10_5.q)={vdd} v(xarray.xc10_5.qb)=0 v(xarray.xc10_6.q)=0 v(xarray.xc10_6.qb)={vdd} v(xarray.xc10_7.q)={vdd} v(xarray.xc10_7.qb)=0 v(xarray.xc10_8.q)=0 v(xarray.xc10_8.qb)={vdd} v(xarray.xc10_9.q)={vdd} v(xarray.xc10_9.qb)=0 v(xarray.xc10_10.q)=0 v(xarray.xc10_10.qb)={vdd} v(xarray.xc10_11.q)={vdd} v(xarray.xc10_11.qb)=0 v(xarray.xc10_12.q)=0 v(xarray.xc10_12.qb)={vdd} v(xarray.xc10_13.q)={vdd} v(xarray.xc10_13.qb)=0 v(xarray.xc10_14.q)=0 v(xarray.xc10_14.qb)={vdd} v(xarray.xc10_15.q)={vdd} v(xarray.xc10_15.qb)=0
+.ic v(xarray.xc11_0.q)={vdd} v(xarray.xc11_0.qb)=0 v(xarray.xc11_1.q)=0 v(xarray.xc11_1.qb)={vdd} v(xarray.xc11_2.q)={vdd} v(xarray.xc11_2.qb)=0 v(xarray.xc11_3.q)=0 v(xarray.xc11_3.qb)={vdd} v(xarray.xc11_4.q)={vdd} v(xarray.xc11_4.qb)=0 v(xarray.xc11_5.q)=0 v(xarray.xc11_5.qb)={vdd} v(xarray.xc11_6.q)={vdd} v(xarray.xc11_6.qb)=0 v(xarray.xc11_7.q)=0 v(xarray.xc11_7.qb)={vdd} v(xarray.xc11_8.q)={vdd} v(xarray.xc11_8.qb)=0 v(xarray.xc11_9.q)=0 v(xarray.xc11_9.qb)={vdd} v(xarray.xc11_10.q)={vdd} v(xarray.xc11_10.qb)=0 v(xarray.xc11_11.q)=0 v(xarray.xc11_11.qb)={vdd} v(xarray.xc11_12.q)={vdd} v(xarray.xc11_12.qb)=0 v(xarray.xc11_13.q)=0 v(xarray.xc11_13.qb)={vdd} v(xarray.xc11_14.q)={vdd} v(xarray.xc11_14.qb)=0 v(xarray.xc11_15.q)=0 v(xarray.xc11_15.qb)={vdd}
+.ic v(xarray.xc12_0.q)=0 v(xarray.xc12_0.qb)={vdd} v(xarray.xc12_1.q)={vdd} v(xarray.xc12_1.qb)=0 v(xarray.xc12_2.q)=0 v(xarray.xc12_2.qb)={vdd} v(xarray.xc12_3.q)={vdd} v(xarray.xc12_3.qb)=0 v(xarray.xc12_4.q)=0 v(xarray.xc12_4.qb)={vdd} v(xarray.xc12_5.q)={vdd} v(xarray.xc12_5.qb)=0 v(xarray.xc12_6.q)=0 v(xarray.xc12_6.qb)={vdd} v(xarray.xc12_7.q)={vdd} v(xarray.xc12_7.qb)=0 v(xarray.xc12_8.q)=0 v(xarray.xc12_8.qb)={vdd} v(xarray.xc12_9.q)={vdd} v(xarray.xc12_9.qb)=0 v(xarray.xc12_10.q)=0 v(xarray.xc12_10.qb)={vdd} v(xarray.xc12_11.q)={vdd} v(xarray.xc12_11.qb)=0 v(xarray.xc12_12.q)=0 v(xarray.xc12_12.qb)={vdd} v(xarray.xc12_13.q)={vdd} v(xarray.xc12_13.qb)=0 v(xarray.xc12_14.q)=0 v(xarray.xc12_14.qb)={vdd} v(xarray.xc12_15.q)={vdd} v(xarray.xc12_15.qb)=0
+.ic v(xarray.xc13_0.q)={vdd} v(xarray.xc13_0.qb)=0 v(xarray.xc13_1.q)=0 v(xarray.xc13_1.qb)={vdd} v(xarray.xc13_2.q)={vdd} v(xarray.xc13_2.qb)=0 v(xarray.xc13_3.q)=0 v(xarray.xc13_3.qb)={vdd} v(xarray.xc13_4.q)={vdd} v(xarray.xc13_4.qb)=0 v(xarray.xc13_5.q)=0 v(xarray.xc13_5.qb)={vdd} v(xarray.xc13_6.q)={vdd} v(xarray.xc13_6.qb)=0 v(xarray.xc13_7.q)=0 v(xarray.xc13_7.qb)={vdd} v(xarray.xc13_8.q)={vdd} v(xarray.xc13_8.qb)=0 v(xarray.xc13_9.q)=0 v(xarray.xc13_9.qb)={vdd} v(xarray.xc13_10.q)={vdd} v(xarray.xc13_10.qb)=0 v(xarray.xc13_11.q)=0 v(xarray.xc13_11.qb)={vdd} v(xarray.xc13_12.q)={vdd} v(xarray.xc13_12.qb)=0 v(xarray.xc13_13.q)=0 v(xarray.xc13_13.qb)={vdd} v(xarray.xc13_14.q)={vdd} v(xarray.xc13_14.qb)=0 v(xarray.xc13_15.q)=0 v(xarray.xc13_15.qb)={vdd}
+.ic v(xarray.xc14_0.q)=0 v(xarray.xc14_0.qb)={vdd} v(xarray.xc14_1.q)={vdd} v(xarray.xc14_1.qb)=0 v(xarray.xc14_2.q)=0 v(xarray.xc14_2.qb)={vdd} v(xarray.xc14_3.q)={vdd} v(xarray.xc14_3.qb)=0 v(xarray.xc14_4.q)=0 v(xarray.xc14_4.qb)={vdd} v(xarray.xc14_5.q)={vdd} v(xarray.xc14_5.qb)=0 v(xarray.xc14_6.q)=0 v(xarray.xc14_6.qb)={vdd} v(xarray.xc14_7.q)={vdd} v(xarray.xc14_7.qb)=0 v(xarray.xc14_8.q)=0 v(xarray.xc14_8.qb)={vdd} v(xarray.xc14_9.q)={vdd} v(xarray.xc14_9.qb)=0 v(xarray.xc14_10.q)=0 v(xarray.xc14_10.qb)={vdd} v(xarray.xc14_11.q)={vdd} v(xarray.xc14_11.qb)=0 v(xarray.xc14_12.q)=0 v(xarray.xc14_12.qb)={vdd} v(xarray.xc14_13.q)={vdd} v(xarray.xc14_13.qb)=0 v(xarray.xc14_14.q)=0 v(xarray.xc14_14.qb)={vdd} v(xarray.xc14_15.q)={vdd} v(xarray.xc14_15.qb)=0
+.ic v(xarray.xc15_0.q)={vdd} v(xarray.xc15_0.qb)=0 v(xarray.xc15_1.q)=0 v(xarray.xc15_1.qb)={vdd} v(xarray.xc15_2.q)={vdd} v(xarray.xc15_2.qb)=0 v(xarray.xc15_3.q)=0 v(xarray.xc15_3.qb)={vdd} v(xarray.xc15_4.q)={vdd} v(xarray.xc15_4.qb)=0 v(xarray.xc15_5.q)=0 v(xarray.xc15_5.qb)={vdd} v(xarray.xc15_6.q)={vdd} v(xarray.xc15_6.qb)=0 v(xarray.xc15_7.q)=0 v(xarray.xc15_7.qb)={vdd} v(xarray.xc15_8.q)={vdd} v(xarray.xc15_8.qb)=0 v(xarray.xc15_9.q)=0 v(xarray.xc15_9.qb)={vdd} v(xarray.xc15_10.q)={vdd} v(xarray.xc15_10.qb)=0 v(xarray.xc15_11.q)=0 v(xarray.xc15_11.qb)={vdd} v(xarray.xc15_12.q)={vdd} v(xarray.xc15_12.qb)=0 v(xarray.xc15_13.q)=0 v(xarray.xc15_13.qb)={vdd} v(xarray.xc15_14.q)={vdd} v(xarray.xc15_14.qb)=0 v(xarray.xc15_15.q)=0 v(xarray.xc15_15.qb)={vdd}
+
+.tran 50p {t_end}
+
+.control
+run
+let level = v(vddp)[0]
+let half = 0.5*level
+let tenth = 0.1*level
+let ninety = 0.9*level
+
+* window edges
+meas tran t_on1 when v(WLEN)=$&half rise=1
+meas tran t_off1 when v(WLEN)=$&half fall=1
+meas tran t_on2 when v(WLEN)=$&half rise=2
+meas tran t_off2 when v(WLEN)=$&half fall=2
+let t_end_run = time[length(time)-1]
+
+* decode, address to predecode settled, and selected wordline rise
+meas tran t_address when v(A0)=$&half rise=1
+meas tran t_low1 when v(xdecoder.predecode_low1)=$&ninety rise=1
+meas tran t_high1 when v(xdecoder.predecode_high1)=$&ninety rise=1
+meas tran t_low0 when v(xdecoder.predecode_low0)=$&tenth fall=1
+meas tran t_high0 when v(xdecoder.predecode_high0)=$&tenth fall=1
+let settle = t_low1
+if t_high1 > settle
+  let settle = t_high1
+end
+if t_low0 > settle
+  let settle = t_low0
+end
+if t_high0 > settle
+  let settle = t_high0
+end
+let decode_ns = (settle - t_address)*1e9
+meas tran t_select when v(SELN5)=$&half fall=1
+meas tran t_wl90 when v(WL5)=$&ninety rise=1
+let wl_rise_ns = (t_wl90 - t_select)*1e9
+meas tran t_wlr90 when v(WLR)=$&ninety rise=1
+
+* boost
+meas tran peak_read max v(WL5) from=$&t_on1 to=$&t_off1
+let near_peak = peak_read - 0.005
+meas tran t_peak_read when v(WL5)=$&near_peak rise=1 from=$&t_on1
+meas tran peak_write max v(WL6) from=$&t_on2 to=$&t_off2
+meas tran t_plate_start1 when v(BOOST)=$&tenth rise=1
+meas tran t_plate_start2 when v(BOOST)=$&tenth rise=2
+meas tran t_plate1 when v(BOOST)=$&half rise=1
+let edge_from1 = t_plate_start1 - 0.3n
+let edge_from2 = t_plate_start2 - 0.3n
+meas tran vb_edge1 min v(VB) from=$&edge_from1 to=$&t_plate_start1
+meas tran vb_edge2 min v(VB) from=$&edge_from2 to=$&t_plate_start2
+meas tran wl_edge1 find v(WL5) at=$&t_plate_start1
+let vb_low_window = v(VB) - v(vddp)
+meas tran vb_low1 min vb_low_window from=$&t_off1 to=$&t_on2
+meas tran vb_low2 min vb_low_window from=$&t_off2 to=$&t_end_run
+
+* read order: SAE, STEP, step-down hold
+meas tran t_sae when v(SAE)=$&half rise=1
+meas tran t_step when v(STEP)=$&half rise=1
+let t_hold = t_step + 0.3n
+let hold_window = v(WL5) - v(vddp)
+meas tran hold_high max hold_window from=$&t_hold to=$&t_off1
+meas tran hold_low min hold_window from=$&t_hold to=$&t_off1
+meas tran sae_write max v(SAE) from=$&t_on2 to=$&t_end_run
+meas tran step_write max v(STEP) from=$&t_on2 to=$&t_end_run
+
+* bitline split at SAE
+let split_min = 10
+foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran bl_at find v(BL$column) at=$&t_sae
+  meas tran blb_at find v(BLB$column) at=$&t_sae
+  let split = abs(bl_at - blb_at)
+  if split < split_min
+    let split_min = split
+  end
+end
+
+* unselected wordlines
+let unselected = 0
+foreach row 0 1 2 3 4 7 8 9 10 11 12 13 14 15
+  meas tran row_max max v(WL$row) from=0 to=$&t_end_run
+  if row_max > unselected
+    let unselected = row_max
+  end
+end
+meas tran row_max max v(WL6) from=0 to=$&t_on2
+if row_max > unselected
+  let unselected = row_max
+end
+meas tran row_max max v(WL5) from=$&t_on2 to=$&t_end_run
+if row_max > unselected
+  let unselected = row_max
+end
+
+* deselect order on the write row and the boost end
+let pass_gap = v(xcore.xdriver6.pass_gate) - v(VB)
+meas tran t_pass_off when pass_gap=-0.1 rise=1 from=$&t_off2
+meas tran t_down_on when v(xcore.xdriver6.down)=0.3 rise=1 from=$&t_off2
+meas tran t_plate_down when v(BOOST)=$&ninety fall=2
+meas tran t_plate_low when v(BOOST)=$&tenth fall=2
+let precharge_gap = v(xcore.xboost.precharge_gate) - v(VB)
+meas tran t_precharge_on when precharge_gap=-0.4 fall=1 from=$&t_off2
+
+* largest voltage in the VB domain
+let top = v(VB)
+let bottom = v(VB)
+foreach node WL5 WL6 WLR xcore.xdriver5.pass_gate xcore.xdriver6.pass_gate xcore.xdriver5.back_gate xcore.xdriver6.back_gate xcore.xdriver5.active xcore.xboost.precharge_gate xcore.xdriver5.release xcore.xdriver5.armed xcore.xdriver6.release xcore.xdriver6.armed xcore.xdriver6.back_gate
+  let top = (v($node) gt top) * v($node) + (v($node) le top) * top
+  let bottom = (v($node) lt bottom) * v($node) + (v($node) ge bottom) * bottom
+end
+let swing = top - bottom
+let zero_swing = top
+let vmax_v = vecmax(swing)
+if vecmax(zero_swing) > vmax_v
+  let vmax_v = vecmax(zero_swing)
+end
+if vecmax(top) - vecmin(bottom) > vmax_v
+  let vmax_v = vecmax(top) - vecmin(bottom)
+end
+
+* figures
+let wl_peak_v = peak_read
+if peak_write > wl_peak_v
+  let wl_peak_v = peak_write
+end
+let lowest_peak = peak_read
+if peak_write < lowest_peak
+  let lowest_peak = peak_write
+end
+meas tran pin find v(vdd) at=1n
+let wl_boost_mv = (lowest_peak - pin)*1000
+let vb_edge_ratio = vb_edge1/level
+if vb_edge2/level < vb_edge_ratio
+  let vb_edge_ratio = vb_edge2/level
+end
+let vb_low_mv = vb_low1*1000
+if vb_low2 < vb_low1
+  let vb_low_mv = vb_low2*1000
+end
+let unselected_wl_max_mv = unselected*1000
+let t_sae_minus_boost_ns = (t_sae - t_plate1)*1e9
+let t_step_minus_peak_ns = (t_step - t_peak_read)*1e9
+let step_hold_mv = hold_high*1000
+if -hold_low > hold_high
+  let step_hold_mv = -hold_low*1000
+end
+let bl_split_mv = split_min*1000
+let wl_edge_ratio = wl_edge1/level
+let break_before_make_ns = (t_down_on - t_pass_off)*1e9
+let plate_after_pass_ns = (t_plate_down - t_pass_off)*1e9
+let precharge_after_plate_ns = (t_precharge_on - t_plate_low)*1e9
+let sae_write_v = sae_write
+let step_write_v = step_write
+echo "wl_peak_v = $&wl_peak_v"
+echo "wl_boost_mv = $&wl_boost_mv"
+echo "vb_edge_ratio = $&vb_edge_ratio"
+echo "vb_low_mv = $&vb_low_mv"
+echo "unselected_wl_max_mv = $&unselected_wl_max_mv"
+echo "t_sae_minus_boost_ns = $&t_sae_minus_boost_ns"
+echo "t_step_minus_peak_ns = $&t_step_minus_peak_ns"
+echo "step_hold_mv = $&step_hold_mv"
+echo "bl_split_mv = $&bl_split_mv"
+echo "vmax_v = $&vmax_v"
+echo "decode_ns = $&decode_ns"
+echo "wl_rise_ns = $&wl_rise_ns"
+echo "wl_edge_ratio = $&wl_edge_ratio"
+echo "break_before_make_ns = $&break_before_make_ns"
+echo "plate_after_pass_ns = $&plate_after_pass_ns"
+echo "precharge_after_plate_ns = $&precharge_after_plate_ns"
+echo "sae_write_v = $&sae_write_v"
+echo "step_write_v = $&step_write_v"
+.endc
+
+.end

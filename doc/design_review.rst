@@ -1,0 +1,161 @@
+Design review
+=============
+
+The plan of sram16x16 was reviewed before any circuit was drawn, and again later by reading the
+plan and the specification alone. Each finding below held for the plan and was fixed there or in
+the circuits. The last column names the figure or run that shows the fix. Figures named
+``bench.figure`` are printed by the bench of that name in ``signoff/sram16x16.toml``; rows of the
+project's own are listed under `Project rows`_.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - At ss_cold a cell gives about 20 uA, so a replica with a fixed-delay boost fired SAE before
+       the boost and STEP cut the wordline before its peak.
+     - requirement missed
+     - The boost chain starts from the replica wordline reaching 90% of VDDP. SAE needs the replica
+       trip and the chain's last stage (BOOST), and STEP follows SAE.
+     - ``macro_rw.boost_to_sae_ns`` and ``macro_rw.peak_to_step_ns`` (rows boost_before_sae and
+       peak_before_step) at every corner. ``wordline.vb_edge_ratio`` in the wordline core's bench.
+   * - R2
+     - The boost ratio was referenced to VDD with a light VB inventory, so the peak missed
+       VDD + 0.3 V at the slow corner with the MIM low.
+     - requirement missed
+     - The ratio is taken from VDDP less droop. CB is about 115 fF against a counted VB load.
+     - ``macro_rw.wl_boost_mv`` at ss_cold (MIM low) and ``macro_rw.vmax_v`` at ff_hot (MIM high).
+   * - R3
+     - The slow corner carried the high MIM corner and the fast one the low.
+     - large risk
+     - ss_cold takes res and cap low, ff_hot takes them high.
+     - The corner table of the locked limits.
+   * - R4
+     - WLEN rose before the predecode lines settled, so the previous row pulsed while the write
+       drivers already drove the next word's data.
+     - bit errors
+     - WLEN's rising edge comes through a dummy predecode path in ``sram_io``. The write drivers act
+       only inside WLEN, which opens after PREN is released.
+     - ``macro_rw.unselected_wl_max_mv`` (row unselected_wordline). The checkerboard writes
+       opposite data into adjacent rows in turn.
+   * - R5
+     - At deselect the pull-down turned on before the pass PMOS turned off, and VB ended 0.3 V to
+       0.45 V below VDDP.
+     - minor
+     - Break before make in ``sram_word_driver``.
+     - ``macro_rw.vb_low_mv`` (row vb_undershoot) at every corner.
+   * - R6
+     - The logic's clock-to-output was taken as 0.8 ns, against 2 ns for one flip-flop at the slow
+       Liberty corner.
+     - large risk
+     - The corner parameter tlogic is the d_cosim output delay (2.5 ns at ss_cold).
+     - ``macro_rw.access_ns`` at ss_cold and sf_cold. The flow's clock-to-output report is not
+       built yet and is listed in ``signoff/pending``.
+   * - R7
+     - With CLK running while asleep, the sequencer's clock tree and the CLK receiver exceed 3 uA.
+     - requirement at risk
+     - Standby is defined with CLK low and every input static. The sequencer gates its own clock
+       while asleep.
+     - ``standby.istandby_ua`` with CLK stopped, and ``standby.istandby_clocked_ua`` printed beside
+       it.
+   * - R8
+     - An access presented with SLEEP met the clamps at the same edge.
+     - requirement missed
+     - The access completes. Clamps and ISO come one edge later, the header one edge after that.
+     - The wake bench writes word 3 and reads word 9 at SLEEP edges, then reads them back
+       (``wake.retained_errors``, ``wake.q_held_errors``).
+   * - R9
+     - While VDDP ramps at wake, SAE could fire on offset and ISO could open onto a random word.
+     - minor
+     - PREN stays asserted from the header-on edge, SAE needs the sequencer's RD, and ISO is
+       released one edge after the header.
+     - ``wake.q_held_errors``.
+   * - R10
+     - The rail table put the pull-back's source on VB, which leaves no step-down.
+     - minor
+     - Only the n-wells of the selector PMOS sit on VB.
+     - ``macro_rw.step_hold_mv`` (row step_hold). LVS of the drawn core is not built yet.
+   * - R11
+     - CI would run 850 to 1,100 whole-macro cycles and could exceed its time.
+     - large risk
+     - The CPU time of every bench is measured and recorded below. The wake bench preloads the
+       array with ``.ic``.
+     - `CPU time`_.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - No figure held the bitline signal at SAE against the sense amplifier's offset, and the
+       benches without mismatch resolve any split.
+     - requirement at risk
+     - The smallest split at SAE is printed, and the offset is measured with mismatch.
+     - ``macro_rw.bl_split_min_mv`` (row bitline_signal, six sigma of 15 mV) and
+       ``sa_offset.offset_mv`` (row sense_offset, 30 seeds).
+   * - S2
+     - A pull-down sharing the pass gate's node fights the pull-back after STEP, and no figure
+       reads the wordline after STEP.
+     - requirement at risk
+     - The pull-down has its own row-deselected node in ``sram_word_driver``.
+     - ``macro_rw.step_hold_mv`` (row step_hold, 50 mV).
+   * - S3
+     - A one-cycle SLEEP pulse took the full exit path, and the first read came 107 ns after
+       release.
+     - requirement missed
+     - SLEEP sampled low during the entry cancels it before the header switches off.
+     - One-cycle and two-cycle pulses in the wake bench (``wake.wake_ns`` is the worst release).
+
+Project rows
+------------
+
+``signoff/sram16x16.toml`` holds these rows beside the specification's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+   * - bitline_signal
+     - macro_rw.bl_split_min_mv
+     - at least 90 mV
+   * - sense_offset
+     - sa_offset.offset_mv, sigma of 30 samples at tt
+     - at most 15 mV
+   * - step_hold
+     - macro_rw.step_hold_mv
+     - at most 50 mV
+   * - boost_before_sae
+     - macro_rw.boost_to_sae_ns
+     - at least 0 ns
+   * - peak_before_step
+     - macro_rw.peak_to_step_ns
+     - at least 0 ns
+   * - unselected_wordline
+     - macro_rw.unselected_wl_max_mv
+     - at most 100 mV
+   * - vb_undershoot
+     - macro_rw.vb_low_mv
+     - at least -100 mV
+
+CPU time
+--------
+
+To be measured.

@@ -1,0 +1,236 @@
+"""Figures of the whole-macro benches, taken from the raw file that the deck writes.
+
+python3 -m measure.macro rw|wake [folder]   (the folder defaults to $SIGNOFF_DIR)
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import schedule
+from .rawfile import RawError, read
+from .schedule import BITS, PERIOD, WORDS
+
+SAMPLE_BEFORE_EDGE = 1e-9
+STEP_SETTLE = 0.3e-9
+MISSING_NS = -PERIOD * 1e9
+
+
+class MeasureError(Exception):
+    pass
+
+
+def supply(waves):
+    return float(np.median(waves["vdd"]))
+
+
+def clock_edges(waves, count):
+    """Times at which CLK crosses half the supply going up; there must be at least count of them."""
+    level, edges, start = supply(waves) / 2, [], waves.time[0]
+    while True:
+        found = waves.cross("clk", level, start, waves.time[-1], rising=True)
+        if found is None:
+            break
+        edges.append(found)
+        start = found + PERIOD / 4
+    if len(edges) < count:
+        raise MeasureError(f"CLK rose {len(edges)} times where the schedule has {count} edges")
+    return edges[:count]
+
+
+def q_word(waves, when):
+    level = supply(waves) / 2
+    return sum((waves.at(f"q{bit}", when) > level) << bit for bit in range(BITS))
+
+
+def expected_reads(cycles, memory):
+    """(edge index, address, expected word) of every read, from a model of the array."""
+    memory, reads = list(memory), []
+    for index, cycle in enumerate(cycles):
+        if cycle.op == "write":
+            memory[cycle.address] = cycle.data
+        elif cycle.op == "read":
+            reads.append((index, cycle.address, memory[cycle.address]))
+    return reads
+
+
+def read_result(waves, edge, expected):
+    """Bit errors of one read, and the time from the edge to the last Q bit that had to change."""
+    level = supply(waves) / 2
+    before, after = q_word(waves, edge), q_word(waves, edge + PERIOD - SAMPLE_BEFORE_EDGE)
+    errors = bin((after ^ expected) & schedule.MASK).count("1")
+    latest, changed = None, False
+    for bit in range(BITS):
+        want = expected >> bit & 1
+        if (before >> bit & 1) == want:
+            continue
+        changed = True
+        crossing = waves.cross(f"q{bit}", level, edge, edge + PERIOD - SAMPLE_BEFORE_EDGE, rising=bool(want))
+        if crossing is None:
+            return errors, PERIOD, True
+        latest = crossing if latest is None else max(latest, crossing)
+    return errors, (latest - edge) if changed else None, changed
+
+
+def wordline_window(waves, edge):
+    return edge, edge + PERIOD * 0.75
+
+
+def read_write(waves, cycles, preset):
+    edges = clock_edges(waves, len(cycles))
+    vdd = supply(waves)
+    figures = {"bit_errors": 0}
+    access, boost, peak, unselected, sae_margin, step_margin, hold, split = [], [], [], [], [], [], [], []
+
+    for index, address, expected in expected_reads(cycles, preset):
+        edge = edges[index]
+        errors, took, _ = read_result(waves, edge, expected)
+        figures["bit_errors"] += errors
+        if took is not None:
+            access.append(took)
+
+        start, stop = wordline_window(waves, edge)
+        selected = waves.window(f"xdut.wl{address}", start, stop)
+        boost.append(selected.max() - vdd)
+        sae = waves.cross("xdut.sae", vdd / 2, start, stop, rising=True)
+        plate = waves.cross("xdut.boost", vdd / 2, start, stop, rising=True)
+        step = waves.cross("xdut.step", vdd / 2, start, stop, rising=True)
+        closing = waves.cross("xdut.wlen", vdd / 2, start + 1e-9, stop, rising=False)
+        sae_margin.append(sae - plate if sae is not None and plate is not None else None)
+        if step is not None and closing is not None:
+            inside = (waves.time >= start) & (waves.time <= closing)
+            peak_time = waves.time[inside][np.argmax(waves[f"xdut.wl{address}"][inside])]
+            step_margin.append(step - peak_time)
+            if closing > step + STEP_SETTLE:
+                held = waves.window(f"xdut.wl{address}", step + STEP_SETTLE, closing)
+                rail = waves.window("xdut.vddp", step + STEP_SETTLE, closing)
+                hold.append(np.abs(held - rail).max())
+        else:
+            step_margin.append(None)
+            hold.append(None)
+        if sae is not None:
+            for bit in range(BITS):
+                sign = 1 if expected >> bit & 1 else -1
+                split.append(sign * (waves.at(f"xdut.bl{bit}", sae) - waves.at(f"xdut.blb{bit}", sae)))
+        else:
+            split.append(None)
+
+    for index, cycle in enumerate(cycles):
+        if cycle.op == "idle":
+            continue
+        start, stop = wordline_window(waves, edges[index])
+        peak.append(waves.window(f"xdut.wl{cycle.address}", start, stop).max())
+        unselected.append(max(waves.window(f"xdut.wl{row}", start, stop).max() for row in range(WORDS) if row != cycle.address))
+
+    if not access or not boost:
+        raise MeasureError("the run has no read whose data changed Q, so no access time")
+    figures["access_ns"] = max(access) * 1e9
+    figures["wl_boost_mv"] = min(boost) * 1e3
+    figures["wl_peak_v"] = max(peak)
+    figures["vmax_v"] = boosted_stress(waves)
+    figures["boost_to_sae_ns"] = worst(sae_margin, 1e9, MISSING_NS)
+    figures["peak_to_step_ns"] = worst(step_margin, 1e9, MISSING_NS)
+    figures["step_hold_mv"] = max(value * 1e3 if value is not None else vdd * 1e3 for value in hold)
+    figures["bl_split_min_mv"] = worst(split, 1e3, -vdd * 1e3)
+    figures["unselected_wl_max_mv"] = max(unselected) * 1e3
+    figures["vb_low_mv"] = rail_low(waves, edges[2], vdd)
+    return figures
+
+
+def worst(values, scale, missing):
+    """The smallest value, where a None (an event that never came) counts as missing."""
+    return min(value * scale if value is not None else missing for value in values)
+
+
+def boosted_stress(waves):
+    """Largest voltage between a boosted node (VB, a wordline) and the lowest node that a device of
+    the boosted domain can reach at the same instant (VSS or a bitline undershoot)."""
+    high = np.maximum.reduce([waves["xdut.vb"], waves["xdut.wlr"], *[waves[f"xdut.wl{row}"] for row in range(WORDS)]])
+    low = np.minimum.reduce([np.zeros_like(high), *[waves[f"xdut.bl{bit}"] for bit in range(BITS)],
+                             *[waves[f"xdut.blb{bit}"] for bit in range(BITS)]])
+    return float((high - low).max())
+
+
+def rail_low(waves, after, vdd):
+    """Lowest VB minus VDDP, in mV, while the periphery is up."""
+    awake = (waves.time >= after) & (waves["xdut.vddp"] > 0.9 * vdd)
+    if not awake.any():
+        raise MeasureError("VDDP never came up")
+    return float((waves["xdut.vb"][awake] - waves["xdut.vddp"][awake]).min() * 1e3)
+
+
+def releases(waves, vdd):
+    """Times at which the SLEEP pin falls through half the supply."""
+    found, start = [], waves.time[0]
+    while (time := waves.cross("sleep", vdd / 2, start, waves.time[-1], rising=False)) is not None:
+        found.append(time)
+        start = time + PERIOD / 4
+    return found
+
+
+def wake(waves, cycles, stored, held_q):
+    edges = clock_edges(waves, len(cycles))
+    vdd = supply(waves)
+    reads = expected_reads(cycles, stored)
+    figures = {"retained_errors": 0, "q_held_errors": 0}
+    outcome = {}
+    for index, _, expected in reads:
+        errors, took, _ = read_result(waves, edges[index], expected)
+        figures["retained_errors"] += errors
+        outcome[index] = (errors, took)
+
+    times = releases(waves, vdd)
+    if not times:
+        raise MeasureError("SLEEP never fell, so there is no wake to time")
+    wake_times = []
+    for release in times:
+        later = [index for index, _, _ in reads if edges[index] > release]
+        correct = [index for index in later if outcome[index][0] == 0]
+        if not correct:
+            wake_times.append(PERIOD * len(cycles))
+            continue
+        first = correct[0]
+        took = outcome[first][1]
+        wake_times.append(edges[first] + (took if took is not None else 0) - release)
+    figures["wake_ns"] = max(wake_times) * 1e9
+
+    # Q holds the last read word from the SLEEP edge until the next read after wake
+    last_q, sleeping_since = held_q, None
+    for index, cycle in enumerate(cycles):
+        if cycle.sleep and sleeping_since is None:
+            sleeping_since = index
+        if cycle.op == "read" and sleeping_since is not None and index > sleeping_since:
+            worst_bits = 0
+            for sample in range(sleeping_since + 1, index + 1):
+                seen = q_word(waves, edges[sample] - SAMPLE_BEFORE_EDGE)
+                worst_bits = max(worst_bits, bin(seen ^ last_q).count("1"))
+            figures["q_held_errors"] += worst_bits
+            sleeping_since = None
+        if cycle.op == "read":
+            last_q = dict((i, e) for i, _, e in reads)[index]
+    return figures
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in ("rw", "wake"):
+        print("usage: python3 -m measure.macro rw|wake [folder]", file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ""))
+    try:
+        if argv[1] == "rw":
+            figures = read_write(read(folder / "macro_rw.raw"), schedule.read_write(), schedule.read_write_preset())
+        else:
+            cycles, stored, _ = schedule.wake()
+            figures = wake(read(folder / "wake.raw"), cycles, stored, schedule.wake_q_preset())
+    except (RawError, MeasureError) as error:
+        print(f"measure.macro: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,209 @@
+import numpy as np
+import pytest
+
+from measure import macro, rawfile, schedule
+from measure.schedule import BITS, Cycle, PERIOD, WORDS
+
+VDD = 1.2
+STEP_NS = 0.01
+
+
+class Builder:
+    """Ideal waveforms of the macro's probes, with events placed where a test wants them."""
+
+    def __init__(self, cycles):
+        self.cycles = cycles
+        self.time = np.arange(0, schedule.edge_time(len(cycles)) + 1e-12, STEP_NS * 1e-9)
+        self.waves = {"clk": np.zeros_like(self.time), "vdd": np.full_like(self.time, VDD)}
+        for index in range(len(cycles)):
+            edge = schedule.edge_time(index)
+            self.waves["clk"][(self.time >= edge) & (self.time < edge + PERIOD / 2)] = VDD
+        names = [f"q{bit}" for bit in range(BITS)] + [f"xdut.wl{row}" for row in range(WORDS)]
+        names += ["xdut.sae", "xdut.step", "xdut.wlen", "xdut.boost", "xdut.wlr", "sleep"]
+        for name in names:
+            self.waves[name] = np.zeros_like(self.time)
+        for name in ["xdut.vddp", "xdut.vb"] + [f"xdut.bl{bit}" for bit in range(BITS)] + [f"xdut.blb{bit}" for bit in range(BITS)]:
+            self.waves[name] = np.full_like(self.time, VDD)
+
+    def level(self, name, start, stop, value):
+        self.waves[name][(self.time >= start) & (self.time < stop)] = value
+
+    def q_from(self, start, word):
+        for bit in range(BITS):
+            self.level(f"q{bit}", start, self.time[-1] + 1, VDD if word >> bit & 1 else 0)
+
+    def access(self, index, address, expected=None, access_ns=5.0, boost=0.5, split=0.15, step=True,
+               plate_ns=3.0, sae_ns=3.5, step_ns=4.0, vb_dip=0.05):
+        edge = schedule.edge_time(index)
+        at = lambda ns: edge + ns * 1e-9  # noqa: E731
+        wl = f"xdut.wl{address}"
+        self.level("xdut.wlen", at(1.5), at(10.7), VDD)
+        self.level(wl, at(2.0), at(10.8), VDD)
+        self.level(wl, at(plate_ns), at(step_ns if step else 10.8), VDD + boost)
+        self.level("xdut.wlr", at(2.0), at(10.8), VDD)
+        self.level("xdut.wlr", at(plate_ns), at(10.8), VDD + boost)
+        self.level("xdut.boost", at(plate_ns), at(10.8), VDD)
+        self.level("xdut.vb", at(plate_ns), at(10.8), VDD + boost)
+        self.level("xdut.vb", at(10.8), at(11.5), VDD - vb_dip)
+        if expected is None:
+            return
+        self.level("xdut.sae", at(sae_ns), at(10.8), VDD)
+        if step:
+            self.level("xdut.step", at(step_ns), at(10.8), VDD)
+        for bit in range(BITS):
+            falling = f"xdut.blb{bit}" if expected >> bit & 1 else f"xdut.bl{bit}"
+            inside = (self.time >= at(2.0)) & (self.time < at(sae_ns))
+            self.waves[falling][inside] = VDD - split * (self.time[inside] - at(2.0)) / ((sae_ns - 2.0) * 1e-9)
+            self.level(falling, at(sae_ns), at(10.8), VDD - split)
+        self.q_from(at(access_ns), expected)
+
+    def raw(self):
+        names = ["time"] + list(self.waves)
+        return rawfile.Waves(names, np.column_stack([self.time] + [self.waves[name] for name in self.waves]))
+
+
+def two_reads(first, second):
+    cycles = [Cycle(), Cycle(), Cycle("read", 0), Cycle("read", 1), Cycle()]
+    preset = [schedule.checkerboard(word) for word in range(WORDS)]
+    builder = Builder(cycles)
+    builder.q_from(0, schedule.inverse(preset[0]))
+    builder.access(2, 0, preset[0], **first)
+    builder.access(3, 1, preset[1], **second)
+    return builder, cycles, preset
+
+
+def test_known_read_figures():
+    builder, cycles, preset = two_reads({}, {})
+    figures = macro.read_write(builder.raw(), cycles, preset)
+    assert figures["bit_errors"] == 0
+    assert figures["access_ns"] == pytest.approx(5.0, abs=0.02)
+    assert figures["wl_boost_mv"] == pytest.approx(500, abs=1)
+    assert figures["wl_peak_v"] == pytest.approx(1.7, abs=1e-3)
+    assert figures["vmax_v"] == pytest.approx(1.7, abs=1e-3)
+    assert figures["boost_to_sae_ns"] == pytest.approx(0.5, abs=0.02)
+    assert figures["peak_to_step_ns"] == pytest.approx(1.0, abs=0.02)
+    assert figures["bl_split_min_mv"] == pytest.approx(150, abs=2)
+    assert figures["vb_low_mv"] == pytest.approx(-50, abs=1)
+    assert figures["step_hold_mv"] == pytest.approx(0, abs=1)
+    assert figures["unselected_wl_max_mv"] == pytest.approx(0, abs=1)
+
+
+@pytest.mark.parametrize("order", [(4.0, 8.0), (8.0, 4.0)])
+def test_slowest_read_is_taken(order):
+    builder, cycles, preset = two_reads({"access_ns": order[0]}, {"access_ns": order[1]})
+    assert macro.read_write(builder.raw(), cycles, preset)["access_ns"] == pytest.approx(8.0, abs=0.02)
+
+
+@pytest.mark.parametrize("order", [(0.3, 0.6), (0.6, 0.3)])
+def test_lowest_boost_and_highest_peak(order):
+    builder, cycles, preset = two_reads({"boost": order[0]}, {"boost": order[1]})
+    figures = macro.read_write(builder.raw(), cycles, preset)
+    assert figures["wl_boost_mv"] == pytest.approx(300, abs=1)
+    assert figures["wl_peak_v"] == pytest.approx(1.8, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [(0.1, 0.2), (0.2, 0.1)])
+def test_smallest_split(order):
+    builder, cycles, preset = two_reads({"split": order[0]}, {"split": order[1]})
+    assert macro.read_write(builder.raw(), cycles, preset)["bl_split_min_mv"] == pytest.approx(100, abs=2)
+
+
+def test_sae_before_boost_is_negative():
+    builder, cycles, preset = two_reads({"plate_ns": 3.0, "sae_ns": 2.6, "step_ns": 3.5}, {})
+    assert macro.read_write(builder.raw(), cycles, preset)["boost_to_sae_ns"] == pytest.approx(-0.4, abs=0.02)
+
+
+def test_wrong_data_counts_bits():
+    cycles = [Cycle(), Cycle(), Cycle("read", 0), Cycle()]
+    preset = [schedule.checkerboard(word) for word in range(WORDS)]
+    builder = Builder(cycles)
+    builder.access(2, 0, schedule.inverse(preset[0]))
+    figures = macro.read_write(builder.raw(), cycles, preset)
+    assert figures["bit_errors"] == BITS
+
+
+def test_pull_back_that_never_conducts():
+    builder, cycles, preset = two_reads({}, {})
+    edge = schedule.edge_time(2)
+    builder.level("xdut.wl0", edge + 4.0e-9, edge + 10.8e-9, VDD + 0.2)
+    figures = macro.read_write(builder.raw(), cycles, preset)
+    assert figures["step_hold_mv"] == pytest.approx(200, abs=2)
+
+
+def test_glitch_on_an_unselected_row():
+    builder, cycles, preset = two_reads({}, {})
+    edge = schedule.edge_time(3)
+    builder.level("xdut.wl7", edge + 2e-9, edge + 2.5e-9, 0.4)
+    assert macro.read_write(builder.raw(), cycles, preset)["unselected_wl_max_mv"] == pytest.approx(400, abs=1)
+
+
+def test_missing_clock_edges_fail():
+    builder, cycles, preset = two_reads({}, {})
+    builder.waves["clk"][:] = 0
+    with pytest.raises(macro.MeasureError):
+        macro.read_write(builder.raw(), cycles, preset)
+
+
+def test_wake_time_and_held_q():
+    stored = [schedule.retention_pattern(word) for word in range(WORDS)]
+    cycles = [Cycle(sleep=1), Cycle(sleep=1), Cycle(), Cycle(), Cycle("read", 0), Cycle()]
+    builder = Builder(cycles)
+    held = schedule.inverse(stored[0])
+    builder.q_from(0, held)
+    builder.level("sleep", 0, schedule.edge_time(2) - PERIOD / 2, VDD)
+    builder.access(4, 0, stored[0], access_ns=6.0)
+    figures = macro.wake(builder.raw(), cycles, stored, held)
+    release = schedule.edge_time(2) - PERIOD / 2
+    assert figures["wake_ns"] == pytest.approx((schedule.edge_time(4) + 6e-9 - release) * 1e9, abs=0.02)
+    assert figures["retained_errors"] == 0
+    assert figures["q_held_errors"] == 0
+
+
+def test_q_lost_in_sleep_is_counted():
+    stored = [schedule.retention_pattern(word) for word in range(WORDS)]
+    cycles = [Cycle(sleep=1), Cycle(sleep=1), Cycle(), Cycle(), Cycle("read", 0), Cycle()]
+    builder = Builder(cycles)
+    held = schedule.inverse(stored[0])
+    builder.q_from(0, held)
+    builder.level("q3", schedule.edge_time(1), schedule.edge_time(2), VDD if not held >> 3 & 1 else 0)
+    builder.level("sleep", 0, schedule.edge_time(2) - PERIOD / 2, VDD)
+    builder.access(4, 0, stored[0])
+    assert macro.wake(builder.raw(), cycles, stored, held)["q_held_errors"] == 1
+
+
+def test_raw_round_trip(tmp_path):
+    builder, _, _ = two_reads({}, {})
+    waves = builder.raw()
+    rawfile.write(tmp_path / "macro_rw.raw", waves.names, waves.data)
+    again = rawfile.read(tmp_path / "macro_rw.raw")
+    assert again.at("xdut.wl0", schedule.edge_time(2) + 3.5e-9) == pytest.approx(1.7)
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert macro.main(["macro", "rw", str(tmp_path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_cut_file_fails(tmp_path, capsys):
+    builder, _, _ = two_reads({}, {})
+    waves = builder.raw()
+    rawfile.write(tmp_path / "macro_rw.raw", waves.names, waves.data)
+    blob = (tmp_path / "macro_rw.raw").read_bytes()
+    (tmp_path / "macro_rw.raw").write_bytes(blob[: len(blob) // 2])
+    assert macro.main(["macro", "rw", str(tmp_path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_garbled_header_fails(tmp_path):
+    (tmp_path / "macro_rw.raw").write_bytes(b"Title: x\nNo. Variables: two\nBinary:\n" + bytes(64))
+    assert macro.main(["macro", "rw", str(tmp_path)]) == 1
+
+
+def test_missing_probe_fails(tmp_path):
+    builder, _, _ = two_reads({}, {})
+    del builder.waves["xdut.sae"]
+    waves = builder.raw()
+    rawfile.write(tmp_path / "macro_rw.raw", waves.names, waves.data)
+    with pytest.raises(rawfile.RawError):
+        macro.read_write(rawfile.read(tmp_path / "macro_rw.raw"), [Cycle(), Cycle(), Cycle("read", 0), Cycle("read", 1), Cycle()],
+                         [schedule.checkerboard(word) for word in range(WORDS)])
