@@ -24,8 +24,8 @@ vvddp vddp 0 {vdd}
 
 * access timing: read row 5 in the first cycle, write row 6 in the second
 .param t0={tlogic*1e-9} edge=0.1n cycle=20n
-.param t_on={t0+1n} t_off={t0+10n} t_restore={t0+11.5n}
-.param t_end={cycle+t_restore+1.5n}
+.param t_on={t0+1n} t_off={t0+10n} t_restore={t0+12.5n}
+.param t_end={cycle+t_restore+3n}
 
 * sources, 1 kohm each, into the buffers
 va0 a0_source 0 PWL(0 0 {t0} 0 {t0+edge} {vdd} {cycle+t0} {vdd} {cycle+t0+edge} 0)
@@ -225,21 +225,29 @@ meas tran t_plate_low when v(BOOST)=$&tenth fall=2
 let precharge_gap = v(xcore.xboost.precharge_gate) - v(VB)
 meas tran t_precharge_on when precharge_gap=-0.4 fall=1 from=$&t_off2
 
-* largest voltage in the VB domain
+* largest voltage across the VB domain, node by node within each block, VSS included
+let vmax_v = 0
+foreach block xcore.xdriver5 xcore.xdriver6 xreplica.xdriver
+  let top = v(VB)
+  let bottom = 0*v(VB)
+  foreach node select row idle step_b release armed arm_mid lift_mid pass_gate pass_down_mid back_gate back_idle_mid back_set_mid active active_mid down
+    let top = (v($block.$node) gt top) * v($block.$node) + (v($block.$node) le top) * top
+    let bottom = (v($block.$node) lt bottom) * v($block.$node) + (v($block.$node) ge bottom) * bottom
+  end
+  let swing = top - bottom
+  if vecmax(swing) > vmax_v
+    let vmax_v = vecmax(swing)
+  end
+end
 let top = v(VB)
-let bottom = v(VB)
-foreach node WL5 WL6 WLR xcore.xdriver5.pass_gate xcore.xdriver6.pass_gate xcore.xdriver5.back_gate xcore.xdriver6.back_gate xcore.xdriver5.active xcore.xboost.precharge_gate xcore.xdriver5.release xcore.xdriver5.armed xcore.xdriver6.release xcore.xdriver6.armed xcore.xdriver6.back_gate
+let bottom = 0*v(VB)
+foreach node WL5 WL6 WLR BOOST xcore.xboost.precharge_gate xcore.xboost.hold_mid xcore.xboost.plate_low xcore.xboost.detect
   let top = (v($node) gt top) * v($node) + (v($node) le top) * top
   let bottom = (v($node) lt bottom) * v($node) + (v($node) ge bottom) * bottom
 end
 let swing = top - bottom
-let zero_swing = top
-let vmax_v = vecmax(swing)
-if vecmax(zero_swing) > vmax_v
-  let vmax_v = vecmax(zero_swing)
-end
-if vecmax(top) - vecmin(bottom) > vmax_v
-  let vmax_v = vecmax(top) - vecmin(bottom)
+if vecmax(swing) > vmax_v
+  let vmax_v = vecmax(swing)
 end
 
 * figures

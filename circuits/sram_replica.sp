@@ -3,7 +3,7 @@
 
 * replica wordline driver, selected on every access
 Xwindow_n window_b WLEN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stands in for the row NAND3
-Xwindow_p window_b WLEN VDDP VDDP sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+Xwindow_p window_b WLEN VDDP VDDP sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as strong as the row NAND3
 xdriver window_b VSS WLR VB VDDP CLAMP VSS sram_word_driver
 
 * replica wordline load, the gates of a real row

@@ -69,8 +69,8 @@ def header(title, cycles, clock_cycles=None):
 
 
 def array_ic(words):
-    """Nodesets, not .ic: the operating point with 512 forced nodes took minutes, and a nodeset
-    holds a bistable cell as well."""
+    """Initial conditions, taken with uic: an operating point with 512 forced nodes took minutes,
+    and nodesets were lost in its gmin stepping."""
     lines = []
     for word, value in enumerate(words):
         nodes = []
@@ -79,7 +79,7 @@ def array_ic(words):
             nodes.append(f"v(xdut.xarray.xc{word}_{bit}.q)={1.2 if high else 0}")
             nodes.append(f"v(xdut.xarray.xc{word}_{bit}.qb)={0 if high else 1.2}")
         for start in range(0, len(nodes), 8):
-            lines.append(".nodeset " + " ".join(nodes[start:start + 8]))
+            lines.append(".ic " + " ".join(nodes[start:start + 8]))
     return lines
 
 
@@ -90,27 +90,32 @@ def q_preset(word):
         high = word >> bit & 1
         nodes.append(f"v(q{bit})={1.2 if high else 0}")
         nodes.append(f"v(xdut.xdo{bit}.qb)={0 if high else 1.2}")
-    return [".nodeset " + " ".join(nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
+    return [".ic " + " ".join(nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
 
 
 def saves(detail=True):
-    names = ["clk", "vdd", "ready", *[f"q{bit}" for bit in range(BITS)], "xdut.vddp", "xdut.vb"]
+    names = ["clk", "sleep", "vdd", "ready", *[f"q{bit}" for bit in range(BITS)], "xdut.vddp", "xdut.vb"]
     if detail:
         names += [f"xdut.wl{row}" for row in range(WORDS)]
         names += [f"xdut.bl{bit}" for bit in range(BITS)] + [f"xdut.blb{bit}" for bit in range(BITS)]
         names += ["xdut.wlr", "xdut.sae", "xdut.step", "xdut.boost", "xdut.wlen"]
-    return [".save " + " ".join(f"v({name})" for name in names[start:start + 10]) for start in range(0, len(names), 10)]
+    lines = [".save " + " ".join(f"v({name})" for name in names[start:start + 10]) for start in range(0, len(names), 10)]
+    return lines + [".save i(vvdd)"]
 
 
-def transient(cycles, raw):
+def transient(cycles, raw, measures=(), preset=False):
+    """The run. Measures go in the control section, since a .meas card makes batch ngspice run
+    the transient a second time. A preset run starts from its initial conditions, with the
+    periphery collapsed."""
     stop = schedule.edge_time(len(cycles))
-    return ["", "* run", f".tran 0.1n {ns(stop)} 0 1n", ".control", "set filetype=binary", "run", f"write {raw}", "rusage time", ".endc", ".end"]
+    return ["", "* run", f".tran 0.1n {ns(stop)} 0 1n" + " uic" * preset, ".control", "set filetype=binary", "run", f"write {raw}",
+            *measures, "rusage time", ".endc", ".end"]
 
 
 def macro_rw():
     cycles = schedule.read_write()
     lines = header("macro_rw", cycles) + ["", "* array opposite to the first pattern"]
-    lines += array_ic(schedule.read_write_preset()) + ["", "* probes"] + saves() + transient(cycles, "macro_rw.raw")
+    lines += array_ic(schedule.read_write_preset()) + ["", "* probes"] + saves() + transient(cycles, "macro_rw.raw", preset=True)
     return lines
 
 
@@ -118,16 +123,15 @@ def power():
     cycles = schedule.alternating()
     lines = header("power", cycles) + ["", "* probes"] + saves(detail=False)
     start, stop = schedule.edge_time(2), schedule.edge_time(len(cycles) - 1)
-    lines += ["", "* average over the accesses",
-              f".meas tran idd_avg avg i(vvdd) from={ns(start)} to={ns(stop)}",
-              ".meas tran idd_avg_ua param='-idd_avg*1e6'"]
-    return lines + transient(cycles, "power.raw")
+    measures = [f"meas tran idd_avg avg i(vvdd) from={ns(start)} to={ns(stop)}",
+                "let idd_avg_ua = -idd_avg * 1e6", "print idd_avg_ua"]
+    return lines + transient(cycles, "power.raw", measures)
 
 
 def wake():
     cycles, stored, _ = schedule.wake()
     lines = header("wake", cycles) + ["", "* array and Q preloaded"] + array_ic(stored) + q_preset(schedule.wake_q_preset())
-    lines += ["", "* probes"] + saves() + transient(cycles, "wake.raw")
+    lines += ["", "* probes"] + saves() + transient(cycles, "wake.raw", preset=True)
     return lines
 
 
@@ -140,13 +144,11 @@ def standby():
     lines.insert(lines.index("* pins") + 1,
                  f"vclk clk_src 0 pulse(0 {{vdd}} {ns(stopped + PERIOD / 2)} {ns(EDGE)} {ns(EDGE)} {ns(PERIOD / 2 - EDGE)} {ns(PERIOD)})")
     lines += ["", "* probes"] + saves(detail=False)
-    lines += ["", "* asleep, CLK low, rails settled",
-              f".meas tran istandby avg i(vvdd) from={ns(stopped - 2 * PERIOD)} to={ns(stopped)}",
-              ".meas tran istandby_ua param='-istandby*1e6'",
-              "* asleep, CLK running",
-              f".meas tran iclocked avg i(vvdd) from={ns(stopped + PERIOD)} to={ns(schedule.edge_time(8))}",
-              ".meas tran istandby_clocked_ua param='-iclocked*1e6'"]
-    return lines + transient(cycles, "standby.raw")
+    measures = [f"meas tran istandby avg i(vvdd) from={ns(stopped - 2 * PERIOD)} to={ns(stopped)}",
+                "let istandby_ua = -istandby * 1e6", "print istandby_ua",
+                f"meas tran iclocked avg i(vvdd) from={ns(stopped + PERIOD)} to={ns(schedule.edge_time(8))}",
+                "let istandby_clocked_ua = -iclocked * 1e6", "print istandby_clocked_ua"]
+    return lines + transient(cycles, "standby.raw", measures)
 
 
 if __name__ == "__main__":
