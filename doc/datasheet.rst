@@ -69,4 +69,61 @@ Characteristics
 Figures are from the schematic (no block is drawn yet), from the sign-off run named in the
 README. Access is from CLK rising to the last Q bit at half the supply, into 50 fF.
 
-To be filled from the sign-off run.
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+     - limit
+   * - access, CLK to Q (ns)
+     - 5.52
+     - 11.64
+     - 3.49
+     - 9.67
+     - 4.48
+     - 10
+   * - wordline boost above VDD (mV)
+     - 440
+     - 372
+     - 512
+     - 417
+     - 460
+     - at least 300
+   * - wordline peak (V)
+     - 1.654
+     - 1.512
+     - 1.776
+     - 1.559
+     - 1.726
+     - at most 1.95
+   * - wake, SLEEP low to first correct read (ns)
+     - 55.5
+     - 61.7
+     - 53.5
+     - 59.7
+     - 54.5
+     - 100
+   * - average current, read and write in turn at 50 MHz (uA)
+     - 239
+     -
+     -
+     -
+     -
+     - 400
+   * - standby current, CLK low (uA)
+     -
+     -
+     - 1.52
+     -
+     -
+     - 3
+
+The access at ss_cold misses the specification's 10 ns in this first cut. The currents hold the
+transistors only, not the co-simulated sequencer. Read SNM at the boosted peak is at least
+197 mV over 30 mismatch seeds at tt.
+
+.. image:: access_ss_cold.png

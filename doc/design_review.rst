@@ -106,20 +106,24 @@ Second review
      - No figure held the bitline signal at SAE against the sense amplifier's offset, and the
        benches without mismatch resolve any split.
      - requirement at risk
-     - The smallest split at SAE is printed, and the offset is measured with mismatch.
+     - The smallest split at SAE is printed, and the offset is measured with mismatch. The
+       split is at least 1165 mV at every corner and the offset sigma is 10.6 mV, so this holds.
      - ``macro_rw.bl_split_min_mv`` (row bitline_signal, six sigma of 15 mV) and
        ``sa_offset.offset_mv`` (row sense_offset, 30 seeds).
    * - S2
      - A pull-down sharing the pass gate's node fights the pull-back after STEP, and no figure
        reads the wordline after STEP.
      - requirement at risk
-     - The pull-down has its own row-deselected node in ``sram_word_driver``.
+     - The pull-down has its own row-deselected node in ``sram_word_driver``. The row still misses
+       at ss_cold (141 mV) and sf_cold (98 mV), because the pull-back is slow there, and is listed
+       in ``signoff/pending``.
      - ``macro_rw.step_hold_mv`` (row step_hold, 50 mV).
    * - S3
      - A one-cycle SLEEP pulse took the full exit path, and the first read came 107 ns after
        release.
      - requirement missed
-     - SLEEP sampled low during the entry cancels it before the header switches off.
+     - SLEEP sampled low during the entry cancels it before the header switches off. The worst
+       wake over all releases is 61.7 ns (ss_cold).
      - One-cycle and two-cycle pulses in the wake bench (``wake.wake_ns`` is the worst release).
 
 Project rows
@@ -158,4 +162,64 @@ Project rows
 CPU time
 --------
 
-To be measured.
+The figures are ngspice's analysis time (operating point and transient) in the sign-off run of
+commit f9e1ff5, with six runs sharing the 8 cores. Loading and expanding the netlist adds about
+25 s to every whole-macro run. Each ngspice run of the macro holds about 2.8 GB, so ``.ci/run``
+gives signoff one job for every 3 GB of memory (six on this machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - cycles
+     - tt (s)
+     - ss_cold (s)
+     - other corners (s)
+     - minutes set
+   * - macro_rw
+     - 67
+     - 1577
+     - 1719
+     - 1410 (ff_hot), 1824 (sf_cold), 1477 (fs_hot)
+     - 100
+   * - wake
+     - 44
+     - 735
+     - 874
+     - 720 (ff_hot), 899 (sf_cold), 740 (fs_hot)
+     - 100
+   * - power
+     - 15
+     - 346
+     - not run (tt only)
+     -
+     - 60
+   * - standby
+     - 8
+     - not run (ff_hot only)
+     - not run
+     - 25 (ff_hot)
+     - 30
+   * - snm, 30 seeds
+     -
+     - about 680 for all 30
+     - not run (tt only)
+     -
+     - default
+   * - sa_offset, 30 seeds
+     -
+     - about 70 for all 30
+     - not run (tt only)
+     -
+     - default
+   * - reset (Icarus)
+     -
+     - under 1
+     -
+     -
+     - default
+
+The whole of ``.ci/run`` took 40 minutes 29 seconds of wall time on 8 cores (219 CPU minutes),
+against CI's limit of 120 minutes. It is over the 30 minutes aimed at, because the five macro_rw
+runs of about 28 minutes each set the length. On a machine with 2 cores the same run would take
+about two hours, so a later trim of the whole-macro benches is needed there.

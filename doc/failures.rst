@@ -23,6 +23,21 @@ Operating point of minutes with the array preset
    ``.nodeset``, which holds a bistable cell just as well, and the operating point takes about
    50 s.
 
+Array preset lost
+   The wake bench read every word as 0xFFFF. Nodesets on the cells were dropped while the
+   operating point went through gmin stepping. The whole-macro benches now give ``.ic`` and start
+   with ``uic``, which also starts the periphery collapsed (a 40 ns run takes 26 s).
+
+Transient run twice
+   A ``.meas`` card makes batch ngspice run the analysis a second time after the control
+   section's ``run``, and the second standby figure was three times the first. The measures of
+   the power and standby benches moved into the control section.
+
+Sign-off runs killed
+   The first full sign-off run lost every macro_rw run to the kernel's out-of-memory killer. One
+   ngspice run of the macro holds 2.8 GB, 2.2 GB of it the kit's model library, and eight ran at
+   once beside other simulations. ``.ci/run`` now gives signoff one job for every 3 GB.
+
 Operating point away from reset
    The co-simulated sequencer has no outputs until its first evaluation, so the DAC bridges gave
    their undefined level (half the supply) to every control at the operating point. The bridges
@@ -49,3 +64,57 @@ Timescale error in Verilator
 Smoke deck missed a design that ignores READY
    The clock gate hid the fault because no access was offered during the entry. The deck now
    offers accesses in ENTER and expects them refused.
+
+Column
+------
+
+Sense amplifier stalled at ss_cold
+   SAE to Q was 2.97 ns with an 88 mV split. At 1.14 V and 0 C the NMOS and PMOS thresholds add
+   up to about 1.6 V, so the latch resolves slowly, and the narrow isolation devices lagged the
+   falling bitline. The isolation PMOS went from 0.84 um to 5 um and the pair and tail were
+   enlarged (0.95 ns with a static 100 mV).
+
+Output latch too slow
+   A set-reset latch followed by an inverter chain gave 1.6 ns to 2.3 ns from SAE to Q at
+   ss_cold, where a PMOS gives about 24 uA/um. Q is now driven by the latch's set-side gate.
+
+Write of 1 slow at sf_cold
+   With the wordline and the write driver starting together, the cell's read current drained
+   the floating bitline first and the write took 1.83 ns. In the macro the decoder delays the
+   wordline behind WLEN, and the column bench now does the same (0.16 ns).
+
+SNM sweep of minutes
+   A DC sweep of the cell with the boost core in the deck fell back to gmin stepping at every
+   point and took 145 s to 200 s. Each half-cell is now swept by a slow ramp transient with the
+   core idle, within 0.4 mV of the DC result.
+
+Leakage from a uic start
+   Transients started with ``uic`` showed tens of nA of gate current that never decayed, against
+   0.3 nA from an operating point. Standby is taken from a run that starts at its operating
+   point.
+
+Wordline
+--------
+
+Boost too small in the first integration
+   The first macro run boosted the wordline by only 0.21 V. The MIM capacitor was sized on a
+   light VB inventory and the word drivers' level shifters, the replica wordline and the
+   precharge device loaded VB more than counted. The capacitor was raised to 440 fF (ratio near
+   0.4), which gave 470 mV at tt.
+
+Access over 10 ns at ss_cold (first attempt)
+   The sign-off run gave 11.64 ns at ss_cold (5.52 ns at tt). The read of word 0 shows WLEN
+   3.5 ns after the sequencer's outputs, where the plan has 1.5 ns: the dummy predecode path's
+   two margin stages are minimum size and slow at 1.14 V and 0 C. The boost then comes 2.8 ns
+   after the wordline is up, because the bottom-plate chain waits for the VB precharge gate to
+   lift. SAE fires on more than 1 V of bitline split, far more than the 90 mV needed. Faster
+   margin stages, a shorter chain and an earlier replica trip are the next attempt. The row
+   stays in ``signoff/pending``.
+
+Step-down late and VB below VDDP after the access
+   The sign-off run shows the wordline still 141 mV from VDDP 0.3 ns after STEP at ss_cold (98 mV
+   at sf_cold), a bump of 15 mV to 40 mV coupled onto the wordline at STEP, so that its peak
+   comes just after STEP, and VB ending 180 mV to 212 mV below VDDP when the bottom plate falls,
+   because the precharge re-engages only after the plate is down. Re-engaging the precharge
+   while the plate falls, and a stronger pull-back, are the next attempt. The rows step_hold,
+   peak_before_step and vb_undershoot stay in ``signoff/pending``.

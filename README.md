@@ -34,13 +34,44 @@ SystemVerilog that runs inside ngspice through d_cosim and Verilator.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was printed by
-`signoff run signoff/sram16x16.toml` at the corners given. The corner table is
-in `signoff/sram16x16.limits.toml`. Rows of the project's own follow the specification's.
+Every figure below comes from the schematic, since no block is drawn yet, and was printed by
+`signoff run signoff/sram16x16.toml` on commit f9e1ff5 (the run behind `.ci/run`). A figure is
+the worst over the corners named, and the corner that set it is given. The corners are tt
+(1.20 V, 27 C), ss_cold (1.14 V, 0 C, MIM low), ff_hot (1.26 V, 70 C, MIM high), sf_cold
+(1.14 V, 0 C) and fs_hot (1.26 V, 70 C).
 
-| row | limit | figure | corner | source | run |
+| row | limit | figure | corners run | worst at | status |
 |---|---|---|---|---|---|
-| to be filled from the sign-off run | | | | | |
+| function_typical (bit errors) | 0 | 0 | tt | tt | met |
+| function (bit errors) | 0 | 0 | all five | every corner | met on the schematic; the extracted core is not drawn |
+| access | at most 10 ns | 11.64 ns | all five | ss_cold | missed (tt 5.52 ns, sf_cold 9.67 ns) |
+| access_stretch | at most 6 ns | 11.64 ns | all five | ss_cold | stretch, missed |
+| wordline_boost | at least 300 mV | 372 mV | all five | ss_cold | met |
+| wordline_peak | at most 1.95 V | 1.776 V | all five | ff_hot | met |
+| device_voltage | at most 1.95 V | 1.791 V | all five | ff_hot | met |
+| read_snm | at least 40 mV | 197 mV | tt, 30 seeds | tt | met |
+| wake | at most 100 ns | 61.7 ns | all five | ss_cold | met, including one- and two-cycle SLEEP pulses |
+| retention (bits lost) | 0 | 0 | all five | every corner | met; Q also held through every sleep (wake.q_held_errors = 0) |
+| standby | at most 3 uA | 1.52 uA | ff_hot | ff_hot | met (transistors only, see below) |
+| standby_stretch | at most 1 uA | 1.52 uA | ff_hot | ff_hot | stretch, missed |
+| supply_current | at most 400 uA | 239 uA | tt | tt | met (transistors only) |
+| sequencer_reset (unknown outputs) | 0 | 0 | once, Icarus | | met |
+| model_access, sequencer_bench, flow rows | | | | | not built yet |
+| bitline_signal (project) | at least 90 mV | 1165 mV | all five | sf_cold | met |
+| sense_offset (project) | sigma at most 15 mV | 10.6 mV | tt, 30 seeds | tt | met |
+| step_hold (project) | at most 50 mV | 141 mV | all five | ss_cold | missed (tt 19 mV) |
+| boost_before_sae (project) | at least 0 ns | 0.34 ns | all five | ff_hot | met |
+| peak_before_step (project) | at least 0 ns | -0.042 ns | all five | ss_cold | missed |
+| unselected_wordline (project) | at most 100 mV | 14 mV | all five | fs_hot | met |
+| vb_undershoot (project) | at least -100 mV | -212 mV | all five | ff_hot | missed |
+
+The standby and supply-current figures hold the transistors only. The sequencer runs inside
+ngspice as a co-simulated model, so its own leakage and switching current are not in the run and
+are not added yet. The standby figure is taken with CLK held low and every input static; with CLK
+running while asleep the same bench prints 2.19 uA. Every miss is listed with its reason in
+`signoff/pending`, and `doc/failures.rst` records the attempts.
+
+![Read of word 0 at tt](doc/access_tt.png)
 
 `signoff` is a tool that this project needs: it judges the benches against the specification's
 limits and is installed on the machine, not in the repository. Only a run whose last line is
