@@ -8,6 +8,8 @@ IVERILOG  ?= iverilog
 VVP       ?= vvp
 NGSPICE   ?= ngspice
 VLNGGEN   ?= /usr/local/share/ngspice/scripts/vlnggen
+MAGIC     ?= magic
+KLAYOUT   ?= klayout
 
 SEQUENCER_RTL := rtl/sram_sequencer.sv
 COSIM_RTL     := $(SEQUENCER_RTL) rtl/sram_sequencer_cosim.sv
@@ -18,7 +20,7 @@ COSIM_LIB := $(COSIM_DIR)/sram_sequencer_cosim.so
 SYNTH_DIR := $(BUILD)/synth
 RESET_DIR := $(BUILD)/reset
 
-.PHONY: all netlists cosim lint synth-check reset-run reset-test test checkerboard signoff clean
+.PHONY: all netlists cosim lint synth-check reset-run reset-test test checkerboard signoff crossings layout layout-png clean
 
 all: netlists cosim
 
@@ -39,6 +41,28 @@ checkerboard: netlists cosim
 
 signoff: netlists cosim
 	signoff run signoff/sram16x16.toml
+
+# crossings of the supply, temperature and MIM ranges, outside CI (doc/crossings.rst)
+CROSSING_CORNERS := ss_cold ss_cold_mim_high ff_hot_low_supply fs_cold_low_supply sf_hot_high_supply
+CROSSING_BENCHES := wordline snm sa_offset column_read standby
+
+crossings: netlists cosim
+	status=0; \
+	for corner in $(CROSSING_CORNERS); do \
+		signoff sim -j 4 crossings/sram16x16.toml $(CROSSING_BENCHES) --corner $$corner \
+			--out $(BUILD)/crossings/$$corner || status=1; \
+	done; \
+	signoff sim crossings/sram16x16.toml macro_rw --corner ff_hot_low_supply \
+		--out $(BUILD)/crossings/macro_rw || status=1; \
+	exit $$status
+
+# wordline core layout: GDS and .mag under build/layout, picture for doc/
+layout:
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sram_wordline.tcl
+
+layout-png: layout
+	$(KLAYOUT) -zz -rd gds=$(BUILD)/layout/sram_wordline.gds -rd png=doc/sram_wordline_layout.png \
+		-r layout/sram_wordline_png.py
 
 # co-simulation library
 # vlnggen names its output after the first .v source, so with .sv sources it writes .so and

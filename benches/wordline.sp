@@ -25,7 +25,8 @@ vvddp vddp 0 {vdd}
 * access timing: read row 5 in the first cycle, write row 6 in the second
 .param t0={tlogic*1e-9} edge=0.1n cycle=20n
 .param t_on={t0+1n} t_off={t0+10n} t_restore={t0+12.5n}
-.param t_end={cycle+t_restore+3n}
+* Run well past the second window: at ss_cold the write's plate falls more than 10 ns after it.
+.param t_end={cycle+t_restore+15n}
 
 * sources, 1 kohm each, into the buffers
 va0 a0_source 0 PWL(0 0 {t0} 0 {t0+edge} {vdd} {cycle+t0} {vdd} {cycle+t0+edge} 0)
@@ -67,8 +68,8 @@ xbuffer_clamp clamp_in CLAMP vdd 0 source_buffer
 
 * decoder, core and replica
 xdecoder A0 A1 A2 A3 AN0 AN1 AN2 AN3 WLEN SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15 vddp 0 sram_row_decoder
-xcore SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15 STEP CLAMP WLR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BOOST VB vddp 0 sram_wordline
-xreplica PREN WLEN RD BOOST CLAMP WLR SAE STEP VB vddp 0 sram_replica
+xcore SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15 SELR STEP CLAMP WLR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BOOST VB vddp 0 sram_wordline
+xreplica PREN WLEN RD BOOST WLR SELR SAE STEP vddp 0 sram_replica
 
 * array with its bitline precharge and sense amplifiers
 xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 vdd 0 sram_array
@@ -123,7 +124,7 @@ xsense15 BL15 BLB15 SAE SO15 SON15 vddp 0 sram_sense_amp
 .ic v(xarray.xc14_0.q)=0 v(xarray.xc14_0.qb)={vdd} v(xarray.xc14_1.q)={vdd} v(xarray.xc14_1.qb)=0 v(xarray.xc14_2.q)=0 v(xarray.xc14_2.qb)={vdd} v(xarray.xc14_3.q)={vdd} v(xarray.xc14_3.qb)=0 v(xarray.xc14_4.q)=0 v(xarray.xc14_4.qb)={vdd} v(xarray.xc14_5.q)={vdd} v(xarray.xc14_5.qb)=0 v(xarray.xc14_6.q)=0 v(xarray.xc14_6.qb)={vdd} v(xarray.xc14_7.q)={vdd} v(xarray.xc14_7.qb)=0 v(xarray.xc14_8.q)=0 v(xarray.xc14_8.qb)={vdd} v(xarray.xc14_9.q)={vdd} v(xarray.xc14_9.qb)=0 v(xarray.xc14_10.q)=0 v(xarray.xc14_10.qb)={vdd} v(xarray.xc14_11.q)={vdd} v(xarray.xc14_11.qb)=0 v(xarray.xc14_12.q)=0 v(xarray.xc14_12.qb)={vdd} v(xarray.xc14_13.q)={vdd} v(xarray.xc14_13.qb)=0 v(xarray.xc14_14.q)=0 v(xarray.xc14_14.qb)={vdd} v(xarray.xc14_15.q)={vdd} v(xarray.xc14_15.qb)=0
 .ic v(xarray.xc15_0.q)={vdd} v(xarray.xc15_0.qb)=0 v(xarray.xc15_1.q)=0 v(xarray.xc15_1.qb)={vdd} v(xarray.xc15_2.q)={vdd} v(xarray.xc15_2.qb)=0 v(xarray.xc15_3.q)=0 v(xarray.xc15_3.qb)={vdd} v(xarray.xc15_4.q)={vdd} v(xarray.xc15_4.qb)=0 v(xarray.xc15_5.q)=0 v(xarray.xc15_5.qb)={vdd} v(xarray.xc15_6.q)={vdd} v(xarray.xc15_6.qb)=0 v(xarray.xc15_7.q)=0 v(xarray.xc15_7.qb)={vdd} v(xarray.xc15_8.q)={vdd} v(xarray.xc15_8.qb)=0 v(xarray.xc15_9.q)=0 v(xarray.xc15_9.qb)={vdd} v(xarray.xc15_10.q)={vdd} v(xarray.xc15_10.qb)=0 v(xarray.xc15_11.q)=0 v(xarray.xc15_11.qb)={vdd} v(xarray.xc15_12.q)={vdd} v(xarray.xc15_12.qb)=0 v(xarray.xc15_13.q)=0 v(xarray.xc15_13.qb)={vdd} v(xarray.xc15_14.q)={vdd} v(xarray.xc15_14.qb)=0 v(xarray.xc15_15.q)=0 v(xarray.xc15_15.qb)={vdd}
 
-.tran 50p {t_end}
+.tran 20p {t_end}
 
 .control
 run
@@ -163,20 +164,29 @@ meas tran t_wlr90 when v(WLR)=$&ninety rise=1
 
 * boost
 meas tran peak_read max v(WL5) from=$&t_on1 to=$&t_off1
-let near_peak = peak_read - 0.005
-meas tran t_peak_read when v(WL5)=$&near_peak rise=1 from=$&t_on1
 meas tran peak_write max v(WL6) from=$&t_on2 to=$&t_off2
+let read_window = (time ge t_on1) * (time le t_off1)
+let at_peak = (v(WL5) * read_window ge peak_read - 1e-6) * time
+let t_peak_read = vecmax(at_peak)
 meas tran t_plate_start1 when v(BOOST)=$&tenth rise=1
 meas tran t_plate_start2 when v(BOOST)=$&tenth rise=2
 meas tran t_plate1 when v(BOOST)=$&half rise=1
+meas tran t_plate2 when v(BOOST)=$&half rise=2
+meas tran t_plate_top1 when v(BOOST)=$&ninety rise=1
+meas tran t_plate_top2 when v(BOOST)=$&ninety rise=2
+meas tran t_wlr90_2 when v(WLR)=$&ninety rise=2
 let edge_from1 = t_plate_start1 - 0.3n
 let edge_from2 = t_plate_start2 - 0.3n
 meas tran vb_edge1 min v(VB) from=$&edge_from1 to=$&t_plate_start1
 meas tran vb_edge2 min v(VB) from=$&edge_from2 to=$&t_plate_start2
+meas tran vb_start1 find v(VB) at=$&t_plate_start1
+meas tran vb_start2 find v(VB) at=$&t_plate_start2
 meas tran wl_edge1 find v(WL5) at=$&t_plate_start1
+let gate_lead = v(xcore.xboost_precharge_gate) - v(VB)
+meas tran gate_lead1 min gate_lead from=$&t_plate_start1 to=$&t_plate_top1
+meas tran gate_lead2 min gate_lead from=$&t_plate_start2 to=$&t_plate_top2
 let vb_low_window = v(VB) - v(vddp)
-meas tran vb_low1 min vb_low_window from=$&t_off1 to=$&t_on2
-meas tran vb_low2 min vb_low_window from=$&t_off2 to=$&t_end_run
+meas tran vb_low_all min vb_low_window from=0 to=$&t_end_run
 
 * read order: SAE, STEP, step-down hold
 meas tran t_sae when v(SAE)=$&half rise=1
@@ -185,6 +195,13 @@ let t_hold = t_step + 0.3n
 let hold_window = v(WL5) - v(vddp)
 meas tran hold_high max hold_window from=$&t_hold to=$&t_off1
 meas tran hold_low min hold_window from=$&t_hold to=$&t_off1
+meas tran hold_start find hold_window at=$&t_hold
+if hold_start > hold_high
+  let hold_high = hold_start
+end
+if hold_start < hold_low
+  let hold_low = hold_start
+end
 meas tran sae_write max v(SAE) from=$&t_on2 to=$&t_end_run
 meas tran step_write max v(STEP) from=$&t_on2 to=$&t_end_run
 
@@ -217,31 +234,54 @@ if row_max > unselected
 end
 
 * deselect order on the write row and the boost end
-let pass_gap = v(xcore.xdriver6.pass_gate) - v(VB)
+let pass_gap = v(xcore.xdriver6_pass_gate) - v(VB)
 meas tran t_pass_off when pass_gap=-0.1 rise=1 from=$&t_off2
-meas tran t_down_on when v(xcore.xdriver6.down)=0.3 rise=1 from=$&t_off2
+meas tran t_down_on when v(xcore.xdriver6_down)=0.3 rise=1 from=$&t_off2
+meas tran t_plate_down1 when v(BOOST)=$&ninety fall=1
+meas tran t_plate_low1 when v(BOOST)=$&tenth fall=1
 meas tran t_plate_down when v(BOOST)=$&ninety fall=2
 meas tran t_plate_low when v(BOOST)=$&tenth fall=2
-let precharge_gap = v(xcore.xboost.precharge_gate) - v(VB)
+let precharge_gap = v(xcore.xboost_precharge_gate) - v(VB)
 meas tran t_precharge_on when precharge_gap=-0.4 fall=1 from=$&t_off2
+meas tran t_gate_low1 when v(xcore.xboost_precharge_gate)=$&tenth fall=1 from=$&t_on1
+meas tran t_gate_low2 when v(xcore.xboost_precharge_gate)=$&tenth fall=1 from=$&t_on2
 
 * largest voltage across the VB domain, node by node within each block, VSS included
+* The core is simulated flat as extracted, so its inner nets go by their extracted names.
 let vmax_v = 0
-foreach block xcore.xdriver5 xcore.xdriver6 xreplica.xdriver
-  let top = v(VB)
-  let bottom = 0*v(VB)
-  foreach node select row idle step_b release armed arm_mid lift_mid pass_gate pass_down_mid back_gate back_idle_mid back_set_mid active active_mid down
-    let top = (v($block.$node) gt top) * v($block.$node) + (v($block.$node) le top) * top
-    let bottom = (v($block.$node) lt bottom) * v($block.$node) + (v($block.$node) ge bottom) * bottom
-  end
-  let swing = top - bottom
-  if vecmax(swing) > vmax_v
-    let vmax_v = vecmax(swing)
-  end
+let top = v(VB)
+let bottom = 0*v(VB)
+foreach node xcore.xdriver5_select xcore.xdriver5_idle xcore.xdriver5_release xcore.xdriver5_pass_gate xcore.xdriver5_pass_down_mid xcore.xdriver5_back_gate xcore.xdriver5_back_idle_mid xcore.xdriver5_back_set_mid xcore.xdriver5_active xcore.xdriver5_down_mid xcore.xdriver5_down
+  let top = (v($node) gt top) * v($node) + (v($node) le top) * top
+  let bottom = (v($node) lt bottom) * v($node) + (v($node) ge bottom) * bottom
+end
+let swing = top - bottom
+if vecmax(swing) > vmax_v
+  let vmax_v = vecmax(swing)
 end
 let top = v(VB)
 let bottom = 0*v(VB)
-foreach node WL5 WL6 WLR BOOST xcore.xboost.precharge_gate xcore.xboost.hold_mid xcore.xboost.plate_low xcore.xboost.detect
+foreach node xcore.xdriver6_select xcore.xdriver6_idle xcore.xdriver6_release xcore.xdriver6_pass_gate xcore.xdriver6_pass_down_mid xcore.xdriver6_back_gate xcore.xdriver6_back_idle_mid xcore.xdriver6_back_set_mid xcore.xdriver6_active xcore.xdriver6_down_mid xcore.xdriver6_down
+  let top = (v($node) gt top) * v($node) + (v($node) le top) * top
+  let bottom = (v($node) lt bottom) * v($node) + (v($node) ge bottom) * bottom
+end
+let swing = top - bottom
+if vecmax(swing) > vmax_v
+  let vmax_v = vecmax(swing)
+end
+let top = v(VB)
+let bottom = 0*v(VB)
+foreach node xcore.xdriver_replica_select xcore.xdriver_replica_idle xcore.xdriver_replica_release xcore.xdriver_replica_pass_gate xcore.xdriver_replica_pass_down_mid xcore.xdriver_replica_back_gate xcore.xdriver_replica_back_idle_mid xcore.xdriver_replica_back_set_mid xcore.xdriver_replica_active xcore.xdriver_replica_down_mid xcore.xdriver_replica_down
+  let top = (v($node) gt top) * v($node) + (v($node) le top) * top
+  let bottom = (v($node) lt bottom) * v($node) + (v($node) ge bottom) * bottom
+end
+let swing = top - bottom
+if vecmax(swing) > vmax_v
+  let vmax_v = vecmax(swing)
+end
+let top = v(VB)
+let bottom = 0*v(VB)
+foreach node WL5 WL6 WLR BOOST xcore.xboost_detect xcore.xboost_wlr_high xcore.xboost_wlr_low xcore.xboost_wlr_late xcore.xboost_precharge_gate xcore.xboost_precharge_on xcore.xboost_lift_gate xcore.xboost_lift_m1 xcore.xboost_lift_m2 xcore.xboost_start_b xcore.xboost_start_mid xcore.xboost_reengage_mid
   let top = (v($node) gt top) * v($node) + (v($node) le top) * top
   let bottom = (v($node) lt bottom) * v($node) + (v($node) ge bottom) * bottom
 end
@@ -265,9 +305,26 @@ let vb_edge_ratio = vb_edge1/level
 if vb_edge2/level < vb_edge_ratio
   let vb_edge_ratio = vb_edge2/level
 end
-let vb_low_mv = vb_low1*1000
-if vb_low2 < vb_low1
-  let vb_low_mv = vb_low2*1000
+let vb_low_mv = vb_low_all*1000
+let vb_edge_v = vb_start1
+if vb_start2 < vb_edge_v
+  let vb_edge_v = vb_start2
+end
+let precharge_lead_mv = gate_lead1*1000
+if gate_lead2 < gate_lead1
+  let precharge_lead_mv = gate_lead2*1000
+end
+let t_wlr_to_plate_ns = (t_plate1 - t_wlr90)*1e9
+if (t_plate2 - t_wlr90_2)*1e9 > t_wlr_to_plate_ns
+  let t_wlr_to_plate_ns = (t_plate2 - t_wlr90_2)*1e9
+end
+let plate_fall_ns = (t_plate_low1 - t_plate_down1)*1e9
+if (t_plate_low - t_plate_down)*1e9 < plate_fall_ns
+  let plate_fall_ns = (t_plate_low - t_plate_down)*1e9
+end
+let plate_after_gate_ns = (t_plate_down1 - t_gate_low1)*1e9
+if (t_plate_down - t_gate_low2)*1e9 < plate_after_gate_ns
+  let plate_after_gate_ns = (t_plate_down - t_gate_low2)*1e9
 end
 let unselected_wl_max_mv = unselected*1000
 let t_sae_minus_boost_ns = (t_sae - t_plate1)*1e9
@@ -286,6 +343,9 @@ let step_write_v = step_write
 echo "wl_peak_v = $&wl_peak_v"
 echo "wl_boost_mv = $&wl_boost_mv"
 echo "vb_edge_ratio = $&vb_edge_ratio"
+echo "vb_edge_v = $&vb_edge_v"
+echo "precharge_lead_mv = $&precharge_lead_mv"
+echo "t_wlr_to_plate_ns = $&t_wlr_to_plate_ns"
 echo "vb_low_mv = $&vb_low_mv"
 echo "unselected_wl_max_mv = $&unselected_wl_max_mv"
 echo "t_sae_minus_boost_ns = $&t_sae_minus_boost_ns"
@@ -299,6 +359,8 @@ echo "wl_edge_ratio = $&wl_edge_ratio"
 echo "break_before_make_ns = $&break_before_make_ns"
 echo "plate_after_pass_ns = $&plate_after_pass_ns"
 echo "precharge_after_plate_ns = $&precharge_after_plate_ns"
+echo "plate_fall_ns = $&plate_fall_ns"
+echo "plate_after_gate_ns = $&plate_after_gate_ns"
 echo "sae_write_v = $&sae_write_v"
 echo "step_write_v = $&step_write_v"
 .endc

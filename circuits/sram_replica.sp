@@ -1,10 +1,9 @@
 * sram_replica: replica column that times SAE and STEP
-.subckt sram_replica PREN WLEN RD BOOST CLAMP WLR SAE STEP VB VDDP VSS
+.subckt sram_replica PREN WLEN RD BOOST WLR SELR SAE STEP VDDP VSS
 
-* replica wordline driver, selected on every access
-Xwindow_n window_b WLEN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stands in for the row NAND3
-Xwindow_p window_b WLEN VDDP VDDP sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as strong as the row NAND3
-xdriver window_b VSS WLR VB VDDP CLAMP VSS sram_word_driver
+* replica row select, every access
+Xwindow_n SELR WLEN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stands in for the row NAND3
+Xwindow_p SELR WLEN VDDP VDDP sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as strong as the row NAND3
 
 * replica wordline load, the gates of a real row
 Xgate_low0 VSS WLR VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ access gate of a cell holding 0
@@ -40,10 +39,15 @@ Xgate_high15 VDDP WLR VDDP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as
 cw_wlr WLR VSS 16f
 
 * replica cells, storage node held low
+* Four cells pull the replica bitline, so it trips while a real bitline has moved a quarter as far.
 Xcell0_access replica_bl WLR cell0_q VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bitcell access device
 Xcell0_down cell0_q VDDP VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bitcell pull-down, gate tied on
 Xcell1_access replica_bl WLR cell1_q VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bitcell access device
 Xcell1_down cell1_q VDDP VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bitcell pull-down, gate tied on
+Xcell2_access replica_bl WLR cell2_q VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bitcell access device
+Xcell2_down cell2_q VDDP VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bitcell pull-down, gate tied on
+Xcell3_access replica_bl WLR cell3_q VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bitcell access device
+Xcell3_down cell3_q VDDP VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ bitcell pull-down, gate tied on
 
 * replica bitline load, cells with their access devices off
 Xload0 replica_bl VSS VDDP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bitcell access device
@@ -60,8 +64,6 @@ Xload10 replica_bl VSS VDDP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 a
 Xload11 replica_bl VSS VDDP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bitcell access device
 Xload12 replica_bl VSS VDDP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bitcell access device
 Xload13 replica_bl VSS VDDP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bitcell access device
-Xload14 replica_bl VSS VDDP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bitcell access device
-Xload15 replica_bl VSS VDDP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bitcell access device
 cw_replica_bl replica_bl VSS 19.2f
 Xrestore replica_bl PREN VDDP VDDP sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores the replica bitline with the array
 
@@ -78,18 +80,19 @@ Xread_ip read read_b VDDP VDDP sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 a
 Xread_in read read_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * sense enable after trip and boost
-Xsense_pa sense_b trip VDDP VDDP sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel three
-Xsense_pb sense_b BOOST VDDP VDDP sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel three
-Xsense_pc sense_b read VDDP VDDP sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drops SAE as WLEN falls
-Xsense_na sense_b trip sense_m1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stack of three
-Xsense_nb sense_m1 read sense_m2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stack of three
-Xsense_nc sense_m2 BOOST VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost at the foot, so it acts from a low plate voltage
-Xsae1_p sae1 sense_b VDDP VDDP sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout about four
-Xsae1_n sae1 sense_b VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ end of the window
-Xsae2_p sae2 sae1 VDDP VDDP sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ end of the window
-Xsae2_n sae2 sae1 VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fanout about four
-Xsae_p SAE sae2 VDDP VDDP sky130_fd_pr__pfet_01v8 W=96 L=0.15 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 16 sense amplifiers, about 0.6 pF, in 0.2 ns
-Xsae_n SAE sae2 VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ SAE off at the end of the window
+* Trip and read are joined first, so the plate edge reaches SAE through the last two stages only.
+Xready_pa ready_b trip VDDP VDDP sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ end of the window
+Xready_pb ready_b read VDDP VDDP sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drops SAE as WLEN falls
+Xready_na ready_b trip ready_mid VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ trip next to the output, it comes last
+Xready_nb ready_mid read VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ stacked pair
+Xready_ip ready ready_b VDDP VDDP sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fanout about four
+Xready_in ready ready_b VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ end of the window
+Xsae_b_pa sae_b ready VDDP VDDP sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ end of the window
+Xsae_b_pb sae_b BOOST VDDP VDDP sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drops SAE with the plate
+Xsae_b_na sae_b BOOST sae_b_mid VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ plate next to the output, it comes last
+Xsae_b_nb sae_b_mid ready VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ stacked pair, drives the SAE driver at fanout four
+Xsae_p SAE sae_b VDDP VDDP sky130_fd_pr__pfet_01v8 W=96 L=0.15 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 16 sense amplifiers, about 0.6 pF, in 0.2 ns
+Xsae_n SAE sae_b VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ SAE off at the end of the window
 cw_sae SAE VSS 15f
 
 * step after the sense amplifier resolves

@@ -1,7 +1,7 @@
-* sram_wordline: boost generator and the 16 word drivers
-.subckt sram_wordline SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15 STEP CLAMP WLR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BOOST VB VDDP VSS
+* sram_wordline: boost generator, the 16 word drivers and the replica's driver
+.subckt sram_wordline SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15 SELR STEP CLAMP WLR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BOOST VB VDDP VSS
 
-xboost WLR BOOST VB VDDP VSS sram_boost
+xboost WLR STEP BOOST VB VDDP VSS sram_boost
 
 * word drivers
 xdriver0 SELN0 STEP WL0 VB VDDP CLAMP VSS sram_word_driver
@@ -20,4 +20,7 @@ xdriver12 SELN12 STEP WL12 VB VDDP CLAMP VSS sram_word_driver
 xdriver13 SELN13 STEP WL13 VB VDDP CLAMP VSS sram_word_driver
 xdriver14 SELN14 STEP WL14 VB VDDP CLAMP VSS sram_word_driver
 xdriver15 SELN15 STEP WL15 VB VDDP CLAMP VSS sram_word_driver
+
+* replica driver, far end of the VB strip, never stepped
+xdriver_replica SELR VSS WLR VB VDDP CLAMP VSS sram_word_driver
 .ends sram_wordline

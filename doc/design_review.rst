@@ -126,6 +126,77 @@ Second review
        wake over all releases is 61.7 ns (ss_cold).
      - One-cycle and two-cycle pulses in the wake bench (``wake.wake_ns`` is the worst release).
 
+Third review
+------------
+
+The third review read the landed netlists, figures and waveforms of the first sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - At ss_cold the wordline reached 90% 7.1 ns after CLK, the plate reached half swing 2.5 ns
+       later and SAE followed through a 0.9 ns chain, so the boost came after the bitline had
+       already swung and access was 11.64 ns. The NMOS follower lifted the VB precharge gate only
+       to about VDDP - Vtn.
+     - requirement missed
+     - The precharge gate is lifted to VDDP by a PMOS from VDDP whose gate is on the VB level, so
+       it never conducts back from a boosted gate, and a PMOS from VB tracks it up while the plate
+       rises. The plate starts once a copy of the precharge device is off. Trip and read are
+       joined first in the replica and the plate joins at the last two stages of SAE. The dummy
+       predecode path lost its two margin stages. The VB inventory is given in the datasheet.
+     - ``macro_rw.stage_*_ns`` (the stages of the slowest read), ``macro_rw.access_ns`` (row
+       access) and ``macro_rw.wlen_after_predecode_ns`` (row predecode_margin, 0.2 ns).
+   * - C2
+     - step_hold, peak_before_step and vb_undershoot were missed. Writes never get STEP, and a
+       fast plate fall pulled about 3 mA through the precharge device.
+     - requirement missed
+     - The precharge is re-engaged at STEP or at the replica wordline's fall, whichever comes
+       first, and the plate falls only after the precharge gate is low, through a 2 um pull-down.
+       The pass gate is released at STEP only once the pull-back is on.
+     - ``macro_rw.step_hold_mv``, ``macro_rw.peak_to_step_ns`` and ``macro_rw.vb_low_mv`` at every
+       corner, and the same figures of the core's own bench.
+   * - C3
+     - The replica's word driver sat in the replica column, outside the core, though it hangs on
+       VB and must match the row drivers.
+     - large risk
+     - The replica driver is the 17th driver of ``sram_wordline``, drawn as the same cell at the
+       far end of the VB strip.
+     - LVS of the drawn core (``signoff/sram_wordline.toml``).
+   * - C4
+     - The standby bench started from an operating point with no preset, so no figure showed that
+       the cells held data while the leakage was taken.
+     - minor
+     - The bench counts the cells whose two nodes are less than VDD/2 apart in the averaging
+       window.
+     - ``standby.unresolved_cells`` (row standby_array_state).
+   * - C5
+     - Mismatch was run at the typical corner only, while the latch is slowest at ss_cold and
+       sf_cold.
+     - requirement at risk
+     - read_snm and sense_offset run their 30 samples at every corner.
+     - ``snm.read_snm_mv`` and ``sa_offset.offset_mv`` at all five corners.
+   * - C6
+     - The bitlines started their restore at tt while the read's wordline was still above half
+       swing, because the PREN copy did not follow the read's deselect through the step-down path.
+     - requirement at risk
+     - PREN is asserted only once the replica wordline is down, sensed by a low-trip inverter.
+     - ``macro_rw.restore_after_wl_ns`` (row restore_after_wordline, at least 0).
+   * - C7
+     - No macro run has mismatch, so a weak cell's split at SAE was never set against the latch
+       offset.
+     - requirement at risk
+     - A column bench reads 0 and 1 on four columns with SAE from the real replica and wordline
+       core, with 30 mismatch samples at every corner. The replica pulls its bitline with four
+       cells.
+     - ``column_read.wrong_reads`` (row weak_cell_read).
+
 Project rows
 ------------
 
@@ -141,7 +212,7 @@ Project rows
      - macro_rw.bl_split_min_mv
      - at least 90 mV
    * - sense_offset
-     - sa_offset.offset_mv, sigma of 30 samples at tt
+     - sa_offset.offset_mv, sigma of 30 samples at every corner
      - at most 15 mV
    * - step_hold
      - macro_rw.step_hold_mv
@@ -158,6 +229,21 @@ Project rows
    * - vb_undershoot
      - macro_rw.vb_low_mv
      - at least -100 mV
+   * - restore_after_wordline
+     - macro_rw.restore_after_wl_ns
+     - at least 0 ns
+   * - predecode_margin
+     - macro_rw.wlen_after_predecode_ns
+     - at least 0.2 ns
+   * - weak_cell_read
+     - column_read.wrong_reads, 30 samples at every corner
+     - 0
+   * - standby_array_state
+     - standby.unresolved_cells, at ff_hot and tt
+     - 0
+
+``signoff/sram_wordline.toml`` holds one row on the drawn core alone: core_boost
+(``wordline.wl_boost_mv``, at least 300 mV) at the five corners, on the extracted netlist.
 
 CPU time
 --------

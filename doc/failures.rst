@@ -44,6 +44,22 @@ Operating point away from reset
    now give each output's reset level, so every run starts asleep with the header off and the
    periphery collapsed.
 
+Comparisons read as redirections
+   A ``let`` with ``<`` or ``>`` in a control section broke the deck, because ngspice reads them
+   as redirections. The benches use ``lt`` and ``gt``.
+
+Unresolved-cell count passed on a missing node
+   In a small check deck a storage node that did not exist left the previous cell's gap in the
+   loop, so the count could stay at 0. The gap is zeroed before each cell, and a missing node
+   counts as unresolved.
+
+Operating point of the column bench in gmin stepping
+   With the extracted wordline core and ``.ic`` presets on the accessed cells, the operating point
+   falls back to gmin stepping in 14 of 30 samples at tt and 26 of 30 at ss_cold, which costs
+   15 s to 40 s a run. ``.nodeset`` lost the presets (two wrong reads), source stepping failed
+   and a larger iteration limit only helped the schematic core. This is still open and costs CPU
+   time, not results.
+
 Sequencer
 ---------
 
@@ -83,6 +99,16 @@ Write of 1 slow at sf_cold
    the floating bitline first and the write took 1.83 ns. In the macro the decoder delays the
    wordline behind WLEN, and the column bench now does the same (0.16 ns).
 
+SNM taken on an unboosted wordline
+   At ss_cold and sf_cold the SNM bench closed its window and ended its run at 5 ns, while the
+   plate rose about 6 ns in, so the sweeps used a 1.16 V wordline (298 mV printed against 192 mV
+   at the true peak). WLEN now stays high, the boost transient lasts 10 ns, and a plate that has
+   not risen by 9 ns fails the run.
+
+Column bench too short at ss_cold
+   The first column bench ended 7 ns after the clock edge, while SAE came at 8.2 ns to 8.5 ns at
+   ss_cold. The run now ends 10 ns after the edge.
+
 SNM sweep of minutes
    A DC sweep of the cell with the boost core in the deck fell back to gmin stepping at every
    point and took 145 s to 200 s. Each half-cell is now swept by a slow ramp transient with the
@@ -118,3 +144,35 @@ Step-down late and VB below VDDP after the access
    because the precharge re-engages only after the plate is down. Re-engaging the precharge
    while the plate falls, and a stronger pull-back, are the next attempt. The rows step_hold,
    peak_before_step and vb_undershoot stay in ``signoff/pending``.
+
+Boost below the limit on the extracted core
+   The drawn core gave 262 mV of boost at tt where the schematic with its estimated loads gave
+   348 mV. VB carries about 440 fF of extracted wiring, 180 fF of it the VB n-well strip, which
+   is about 1,600 um2 against the 560 um2 the schematic's well diodes assumed. The MIM capacitor
+   was sized again on the extracted load.
+
+Layout
+------
+
+Too few fingers
+   Tcl's integer division (60/13 = 4) drew too few fingers, and LVS reported W = 52 against 60
+   on the plate driver. The finger count is computed in floating point.
+
+Metal2 narrower than via2
+   Magic reported 576 via2.4a errors, because the 0.26 um metal2 tracks were narrower than the
+   0.28 um via2. Every via2 has a metal2 pad.
+
+VB strap close to the MIM
+   The VB strap ended 1.1 um from the MIM (capm.11 and capm.2b_a). The MIM moved down by 1 um.
+
+Straps out of line after a boost change
+   The boost's VB well no longer lined up under the drivers' strap. Each cell has its own strap
+   places, joined on metal4 in the gap between the boost and the first driver.
+
+Metal3 verticals too close
+   Two WLR verticals landed 0.2 um apart in that gap (m3.2). Close places are joined on metal3,
+   and the script stops on verticals closer than the rule.
+
+Extracted bench stopped on probe names
+   The core bench built probe names at run time (``$block.$node``), which the flat extracted
+   netlist names ``xdriver5_select``. The bench probes the extracted names.

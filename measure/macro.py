@@ -16,6 +16,7 @@ from .schedule import BITS, PERIOD, WORDS
 SAMPLE_BEFORE_EDGE = 1e-9
 STEP_SETTLE = 0.3e-9
 MISSING_NS = -PERIOD * 1e9
+PREDECODE = [f"xdut.xdec.predecode_{half}{line}" for half in ("low", "high") for line in range(4)]
 
 
 class MeasureError(Exception):
@@ -78,11 +79,75 @@ def wordline_window(waves, edge):
     return edge, edge + PERIOD * 0.75
 
 
+def crossing_ns(waves, name, level, start, stop, rising, origin):
+    found = waves.cross(name, level, start, stop, rising=rising)
+    return (found - origin) * 1e9 if found is not None else MISSING_NS
+
+
+def read_stages(waves, edge, address, vdd):
+    """Times of the events of one read, in ns from the rising CLK edge, and of its end from the
+    falling edge. An event that never came reads as minus one period."""
+    stop = edge + PERIOD
+    falling = waves.cross("clk", vdd / 2, edge, stop, rising=False)
+    if falling is None:
+        raise MeasureError("CLK never fell after a read's edge")
+    rail = float(np.median(waves.window("xdut.vddp", edge, stop)))
+    wl = f"xdut.wl{address}"
+    stages = {
+        "stage_wlen_ns": crossing_ns(waves, "xdut.wlen", vdd / 2, edge, stop, True, edge),
+        "stage_wordline_ns": crossing_ns(waves, wl, 0.9 * rail, edge, stop, True, edge),
+        "stage_plate_ns": crossing_ns(waves, "xdut.boost", rail / 2, edge, stop, True, edge),
+        "stage_sae_ns": crossing_ns(waves, "xdut.sae", rail / 2, edge, stop, True, edge),
+        "stage_step_ns": crossing_ns(waves, "xdut.step", rail / 2, edge, stop, True, edge),
+        "stage_wordline_low_ns": crossing_ns(waves, wl, 0.1 * vdd, falling, stop, False, falling),
+    }
+    restored = MISSING_NS
+    lines = [f"xdut.bl{bit}" for bit in range(BITS)] + [f"xdut.blb{bit}" for bit in range(BITS)]
+    low = np.minimum.reduce([waves[name] for name in lines])
+    after = waves.time >= falling
+    below = np.nonzero(after & (waves.time <= stop) & (low < 0.9 * rail))[0]
+    if below.size and below[-1] + 1 < waves.time.size:
+        restored = (waves.time[below[-1] + 1] - falling) * 1e9
+    stages["stage_restored_ns"] = restored
+    return stages
+
+
+def restore_after_wordline(waves, edge, address, vdd):
+    """Time from the selected wordline falling through 10% of VDD to PREN falling through 90% of
+    VDD, where the first precharge pfet may start to conduct. Negative when the restore starts
+    on a wordline that is still open."""
+    stop = edge + PERIOD
+    closed = waves.cross(f"xdut.wl{address}", 0.1 * vdd, edge, stop, rising=False)
+    restore = waves.cross("xdut.pren", 0.9 * vdd, edge, stop, rising=False)
+    if closed is None or restore is None:
+        return None
+    return restore - closed
+
+
+def predecode_margin(waves, edge, vdd):
+    """WLEN at half swing minus the last predecode line to settle (90% rising, 10% falling) in
+    the half cycle after the edge; None where no line moved."""
+    stop = edge + PERIOD / 2
+    opened = waves.cross("xdut.wlen", vdd / 2, edge, stop, rising=True)
+    settled = []
+    for name in PREDECODE:
+        for level, rising in ((0.9 * vdd, True), (0.1 * vdd, False)):
+            found = waves.cross(name, level, edge, stop, rising=rising)
+            if found is not None:
+                settled.append(found)
+    if not settled:
+        return None
+    if opened is None:
+        return -PERIOD
+    return opened - max(settled)
+
+
 def read_write(waves, cycles, preset):
     edges = clock_edges(waves, len(cycles))
     vdd = supply(waves)
     figures = {"bit_errors": 0}
     access, boost, peak, unselected, sae_margin, step_margin, hold, split = [], [], [], [], [], [], [], []
+    restore, margin, slowest = [], [], None
 
     for index, address, expected in expected_reads(cycles, preset):
         edge = edges[index]
@@ -90,6 +155,8 @@ def read_write(waves, cycles, preset):
         figures["bit_errors"] += errors
         if took is not None:
             access.append(took)
+            if slowest is None or took > slowest[0]:
+                slowest = (took, edge, address)
 
         start, stop = wordline_window(waves, edge)
         selected = waves.window(f"xdut.wl{address}", start, stop)
@@ -122,6 +189,10 @@ def read_write(waves, cycles, preset):
             continue
         start, stop = wordline_window(waves, edges[index])
         peak.append(waves.window(f"xdut.wl{cycle.address}", start, stop).max())
+        restore.append(restore_after_wordline(waves, edges[index], cycle.address, vdd))
+        moved = predecode_margin(waves, edges[index], vdd)
+        if moved is not None:
+            margin.append(moved)
         unselected.append(max(waves.window(f"xdut.wl{row}", start, stop).max() for row in range(WORDS) if row != cycle.address))
 
     if not access or not boost:
@@ -136,6 +207,12 @@ def read_write(waves, cycles, preset):
     figures["bl_split_min_mv"] = worst(split, 1e3, -vdd * 1e3)
     figures["unselected_wl_max_mv"] = max(unselected) * 1e3
     figures["vb_low_mv"] = rail_low(waves, edges[2], vdd)
+    figures["restore_after_wl_ns"] = worst(restore, 1e9, MISSING_NS)
+    if not margin:
+        raise MeasureError("no predecode line moved in any access")
+    figures["wlen_after_predecode_ns"] = min(margin) * 1e9
+    figures.update(read_stages(waves, slowest[1], slowest[2], vdd))
+    figures["stage_q_ns"] = slowest[0] * 1e9
     return figures
 
 

@@ -93,12 +93,19 @@ def q_preset(word):
     return [".ic " + " ".join(nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
 
 
-def saves(detail=True):
+def storage_nodes():
+    return [f"xdut.xarray.xc{word}_{bit}.{side}" for word in range(WORDS) for bit in range(BITS) for side in ("q", "qb")]
+
+
+def saves(detail=True, cells=False):
     names = ["clk", "sleep", "vdd", "ready", *[f"q{bit}" for bit in range(BITS)], "xdut.vddp", "xdut.vb"]
     if detail:
         names += [f"xdut.wl{row}" for row in range(WORDS)]
         names += [f"xdut.bl{bit}" for bit in range(BITS)] + [f"xdut.blb{bit}" for bit in range(BITS)]
-        names += ["xdut.wlr", "xdut.sae", "xdut.step", "xdut.boost", "xdut.wlen"]
+        names += ["xdut.wlr", "xdut.sae", "xdut.step", "xdut.boost", "xdut.wlen", "xdut.pren"]
+        names += [f"xdut.xdec.predecode_{half}{line}" for half in ("low", "high") for line in range(4)]
+    if cells:
+        names += storage_nodes()
     lines = [".save " + " ".join(f"v({name})" for name in names[start:start + 10]) for start in range(0, len(names), 10)]
     return lines + [".save i(vvdd)"]
 
@@ -135,6 +142,28 @@ def wake():
     return lines
 
 
+def unresolved_cells(start, stop):
+    """Cells whose storage nodes come within VDD/2 of each other at any point of the window.
+    The gap is zeroed first, so a node missing from the run counts as unresolved instead of
+    reusing the previous cell's gap."""
+    rows = " ".join(str(word) for word in range(WORDS))
+    columns = " ".join(str(bit) for bit in range(BITS))
+    return [f"let outside = (time lt {ns(start)}) | (time gt {ns(stop)})",
+            "let half = 0.5 * v(vdd)[0]",
+            "let unresolved = 0",
+            f"foreach row {rows}",
+            f"  foreach bit {columns}",
+            "    let gap = 0",
+            "    let gap = abs(v(xdut.xarray.xc{$row}_{$bit}.q) - v(xdut.xarray.xc{$row}_{$bit}.qb)) + 10 * outside",
+            "    if vecmin(gap) < half",
+            "      let unresolved = unresolved + 1",
+            "    end",
+            "  end",
+            "end",
+            "let unresolved_cells = unresolved",
+            "print unresolved_cells"]
+
+
 def standby():
     cycles = schedule.standby()
     stopped = schedule.edge_time(5)
@@ -143,9 +172,10 @@ def standby():
     # CLK held low through the first part, then running for the clocked figure
     lines.insert(lines.index("* pins") + 1,
                  f"vclk clk_src 0 pulse(0 {{vdd}} {ns(stopped + PERIOD / 2)} {ns(EDGE)} {ns(EDGE)} {ns(PERIOD / 2 - EDGE)} {ns(PERIOD)})")
-    lines += ["", "* probes"] + saves(detail=False)
-    measures = [f"meas tran istandby avg i(vvdd) from={ns(stopped - 2 * PERIOD)} to={ns(stopped)}",
-                "let istandby_ua = -istandby * 1e6", "print istandby_ua",
+    lines += ["", "* probes"] + saves(detail=False, cells=True)
+    start = stopped - 2 * PERIOD
+    measures = [f"meas tran istandby avg i(vvdd) from={ns(start)} to={ns(stopped)}",
+                "let istandby_ua = -istandby * 1e6", "print istandby_ua", *unresolved_cells(start, stopped),
                 f"meas tran iclocked avg i(vvdd) from={ns(stopped + PERIOD)} to={ns(schedule.edge_time(8))}",
                 "let istandby_clocked_ua = -iclocked * 1e6", "print istandby_clocked_ua"]
     return lines + transient(cycles, "standby.raw", measures)

@@ -19,7 +19,8 @@ class Builder:
             edge = schedule.edge_time(index)
             self.waves["clk"][(self.time >= edge) & (self.time < edge + PERIOD / 2)] = VDD
         names = [f"q{bit}" for bit in range(BITS)] + [f"xdut.wl{row}" for row in range(WORDS)]
-        names += ["xdut.sae", "xdut.step", "xdut.wlen", "xdut.boost", "xdut.wlr", "sleep"]
+        names += ["xdut.sae", "xdut.step", "xdut.wlen", "xdut.boost", "xdut.wlr", "xdut.pren", "sleep"]
+        names += macro.PREDECODE
         for name in names:
             self.waves[name] = np.zeros_like(self.time)
         for name in ["xdut.vddp", "xdut.vb"] + [f"xdut.bl{bit}" for bit in range(BITS)] + [f"xdut.blb{bit}" for bit in range(BITS)]:
@@ -33,11 +34,14 @@ class Builder:
             self.level(f"q{bit}", start, self.time[-1] + 1, VDD if word >> bit & 1 else 0)
 
     def access(self, index, address, expected=None, access_ns=5.0, boost=0.5, split=0.15, step=True,
-               plate_ns=3.0, sae_ns=3.5, step_ns=4.0, vb_dip=0.05):
+               plate_ns=3.0, sae_ns=3.5, step_ns=4.0, vb_dip=0.05, restore_ns=12.0, predecode_ns=0.8):
         edge = schedule.edge_time(index)
         at = lambda ns: edge + ns * 1e-9  # noqa: E731
         wl = f"xdut.wl{address}"
         self.level("xdut.wlen", at(1.5), at(10.7), VDD)
+        self.level("xdut.pren", at(0.5), at(restore_ns), VDD)
+        self.level(f"xdut.xdec.predecode_low{address % 4}", at(predecode_ns), at(10.9), VDD)
+        self.level(f"xdut.xdec.predecode_high{address // 4}", at(predecode_ns), at(10.9), VDD)
         self.level(wl, at(2.0), at(10.8), VDD)
         self.level(wl, at(plate_ns), at(step_ns if step else 10.8), VDD + boost)
         self.level("xdut.wlr", at(2.0), at(10.8), VDD)
@@ -86,6 +90,38 @@ def test_known_read_figures():
     assert figures["vb_low_mv"] == pytest.approx(-50, abs=1)
     assert figures["step_hold_mv"] == pytest.approx(0, abs=1)
     assert figures["unselected_wl_max_mv"] == pytest.approx(0, abs=1)
+    assert figures["restore_after_wl_ns"] == pytest.approx(1.2, abs=0.02)
+    assert figures["wlen_after_predecode_ns"] == pytest.approx(0.7, abs=0.02)
+
+
+def test_stages_of_the_slowest_read():
+    builder, cycles, preset = two_reads({"access_ns": 5.0}, {"access_ns": 7.0, "plate_ns": 3.2, "sae_ns": 3.9})
+    figures = macro.read_write(builder.raw(), cycles, preset)
+    assert figures["stage_wlen_ns"] == pytest.approx(1.5, abs=0.02)
+    assert figures["stage_wordline_ns"] == pytest.approx(2.0, abs=0.02)
+    assert figures["stage_plate_ns"] == pytest.approx(3.2, abs=0.02)
+    assert figures["stage_sae_ns"] == pytest.approx(3.9, abs=0.02)
+    assert figures["stage_step_ns"] == pytest.approx(4.0, abs=0.02)
+    assert figures["stage_q_ns"] == pytest.approx(7.0, abs=0.02)
+    assert figures["stage_wordline_low_ns"] == pytest.approx(0.8, abs=0.02)
+    assert figures["stage_restored_ns"] == pytest.approx(0.8, abs=0.02)
+
+
+@pytest.mark.parametrize("order", [(12.0, 10.3), (10.3, 12.0)])
+def test_restore_onto_an_open_wordline(order):
+    builder, cycles, preset = two_reads({"restore_ns": order[0]}, {"restore_ns": order[1]})
+    assert macro.read_write(builder.raw(), cycles, preset)["restore_after_wl_ns"] == pytest.approx(-0.5, abs=0.02)
+
+
+def test_restore_that_never_comes():
+    builder, cycles, preset = two_reads({}, {"restore_ns": 30.0})
+    assert macro.read_write(builder.raw(), cycles, preset)["restore_after_wl_ns"] == pytest.approx(-20, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [(0.8, 1.7), (1.7, 0.8)])
+def test_predecode_line_after_the_window(order):
+    builder, cycles, preset = two_reads({"predecode_ns": order[0]}, {"predecode_ns": order[1]})
+    assert macro.read_write(builder.raw(), cycles, preset)["wlen_after_predecode_ns"] == pytest.approx(-0.2, abs=0.02)
 
 
 @pytest.mark.parametrize("order", [(4.0, 8.0), (8.0, 4.0)])
