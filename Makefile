@@ -36,17 +36,17 @@ test: cosim
 	python3 -m pytest -q tests
 
 # main job: the checkerboard and its inverse at the typical corner
-checkerboard: netlists cosim
+checkerboard: netlists cosim layout
 	signoff sim signoff/sram16x16.toml macro_rw --corner tt
 
-signoff: netlists cosim
+signoff: netlists cosim layout
 	signoff run signoff/sram16x16.toml
 
 # crossings of the supply, temperature and MIM ranges, outside CI (doc/crossings.rst)
 CROSSING_CORNERS := ss_cold ss_cold_mim_high ff_hot_low_supply fs_cold_low_supply sf_hot_high_supply
 CROSSING_BENCHES := wordline snm sa_offset column_read standby
 
-crossings: netlists cosim
+crossings: netlists cosim layout
 	status=0; \
 	for corner in $(CROSSING_CORNERS); do \
 		signoff sim -j 4 crossings/sram16x16.toml $(CROSSING_BENCHES) --corner $$corner \

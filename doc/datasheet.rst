@@ -66,8 +66,9 @@ Standby current is specified with CLK held low and every input static.
 Characteristics
 ---------------
 
-Figures are from the schematic (no block is drawn yet), from the sign-off run named in the
-README. Access is from CLK rising to the last Q bit at half the supply, into 50 fF.
+Figures are from the sign-off run named in the README, with the wordline core simulated from
+its extracted layout and every other block from its schematic. Access is from CLK rising to the
+last Q bit at half the supply, into 50 fF.
 
 .. list-table::
    :header-rows: 1
@@ -80,35 +81,35 @@ README. Access is from CLK rising to the last Q bit at half the supply, into 50 
      - fs_hot
      - limit
    * - access, CLK to Q (ns)
-     - 5.52
-     - 11.64
-     - 3.49
-     - 9.67
-     - 4.48
+     - 5.68
+     - 12.48
+     - 3.61
+     - 10.43
+     - 4.62
      - 10
    * - wordline boost above VDD (mV)
-     - 440
-     - 372
-     - 512
-     - 417
-     - 460
+     - 421
+     - 330
+     - 474
+     - 370
+     - 442
      - at least 300
    * - wordline peak (V)
-     - 1.654
-     - 1.512
-     - 1.776
-     - 1.559
-     - 1.726
+     - 1.667
+     - 1.514
+     - 1.771
+     - 1.573
+     - 1.743
      - at most 1.95
    * - wake, SLEEP low to first correct read (ns)
-     - 55.5
-     - 61.7
-     - 53.5
-     - 59.7
-     - 54.5
+     - 55.7
+     - 62.0
+     - 53.6
+     - 60.0
+     - 54.6
      - 100
    * - average current, read and write in turn at 50 MHz (uA)
-     - 239
+     - 298
      -
      -
      -
@@ -117,13 +118,68 @@ README. Access is from CLK rising to the last Q bit at half the supply, into 50 
    * - standby current, CLK low (uA)
      -
      -
-     - 1.52
+     - 1.53
      -
      -
      - 3
 
-The access at ss_cold misses the specification's 10 ns in this first cut. The currents hold the
-transistors only, not the co-simulated sequencer. Read SNM at the boosted peak is at least
-197 mV over 30 mismatch seeds at tt.
+The access at ss_cold and sf_cold misses the specification's 10 ns. The currents hold the
+transistors only, not the co-simulated sequencer.
+
+Read timing
+-----------
+
+The stages of the slowest read of the macro_rw bench, in ns from the rising CLK edge (the last
+two from the falling edge), extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - tt
+     - ss_cold
+   * - WLEN at half swing
+     - 2.22
+     - 5.36
+   * - selected wordline at 90% of VDDP
+     - 3.45
+     - 7.95
+   * - bottom plate at half swing
+     - 4.81
+     - 10.86
+   * - SAE at half swing
+     - 5.15
+     - 11.47
+   * - STEP at half swing
+     - 5.59
+     - 12.29
+   * - last Q bit at half swing
+     - 5.68
+     - 12.48
+   * - wordline below 10% of VDD, from CLK falling
+     - 2.83
+     - 6.24
+   * - every bitline back above 90% of VDDP, from CLK falling
+     - 5.78
+     - 10.03
+
+At ss_cold most of the access goes into the sequencer's clock-to-output (2.5 ns), the window
+path (WLEN 5.4 ns after CLK), the wordline's rise through the drawn core (2.6 ns) and the wait
+for the bottom plate (2.9 ns after the wordline's 90% point). SAE follows the plate by 0.6 ns
+and Q follows SAE by 1.0 ns.
+
+Wordline core
+-------------
+
+The boost generator, its MIM capacitor and the 17 word drivers (16 rows and the replica) are
+drawn in Magic by ``layout/sram_wordline.tcl`` and extracted with capacitance only.
+
+The core measures 5,545 um2 and carries 1,965 fF of extracted wiring capacitance. The boost
+capacitor is a 30 um by 14 um cap_mim_m3_1 (about 860 fF), sized on the extracted VB load of
+about 475 fF of wiring, 180 fF of it the VB n-well strip under the 17 drivers, plus the gates
+and junctions of the selectors. The core's own bench (``signoff/sram_wordline.toml``) gives
+310 mV of boost at ss_cold on the extracted netlist.
+
+.. image:: sram_wordline_layout.png
 
 .. image:: access_ss_cold.png

@@ -248,10 +248,11 @@ Project rows
 CPU time
 --------
 
-The figures are ngspice's analysis time (operating point and transient) in the sign-off run of
-commit f9e1ff5, with six runs sharing the 8 cores. Loading and expanding the netlist adds about
-25 s to every whole-macro run. Each ngspice run of the macro holds about 2.8 GB, so ``.ci/run``
-gives signoff one job for every 3 GB of memory (six on this machine).
+The figures are ngspice's analysis time (operating point and transient) in the ``.ci/run`` of
+commit 11a12ce, with six sign-off runs sharing the 8 cores with two or three other simulations,
+so they are about a third longer than on an idle machine. Loading and expanding the netlist adds
+about 25 s to every whole-macro run. Each ngspice run of the macro holds about 3 GB, so
+``.ci/run`` gives signoff one job for every 3 GB of memory (six on this machine).
 
 .. list-table::
    :header-rows: 1
@@ -264,39 +265,45 @@ gives signoff one job for every 3 GB of memory (six on this machine).
      - minutes set
    * - macro_rw
      - 67
-     - 1577
-     - 1719
-     - 1410 (ff_hot), 1824 (sf_cold), 1477 (fs_hot)
+     - 2099
+     - 2020
+     - 1912 (ff_hot), 2115 (sf_cold), 2067 (fs_hot)
      - 100
    * - wake
      - 44
-     - 735
-     - 874
-     - 720 (ff_hot), 899 (sf_cold), 740 (fs_hot)
+     - 896
+     - 869
+     - 823 (ff_hot), 906 (sf_cold), 892 (fs_hot)
      - 100
    * - power
      - 15
-     - 346
+     - 408
      - not run (tt only)
      -
      - 60
    * - standby
      - 8
-     - not run (ff_hot only)
+     - under 30
      - not run
-     - 25 (ff_hot)
+     - 24 (ff_hot)
      - 30
-   * - snm, 30 seeds
-     -
-     - about 680 for all 30
-     - not run (tt only)
-     -
+   * - column_read, 30 seeds a corner
+     - 1
+     - 718 for all 30
+     - 920 for 28 of 30
+     - similar
      - default
-   * - sa_offset, 30 seeds
+   * - snm, 30 seeds a corner
      -
-     - about 70 for all 30
-     - not run (tt only)
+     - about 25 a seed
+     - about 25 a seed
+     - similar
+     - default
+   * - sa_offset, 30 seeds a corner
      -
+     - a few a seed
+     - a few a seed
+     - similar
      - default
    * - reset (Icarus)
      -
@@ -305,7 +312,9 @@ gives signoff one job for every 3 GB of memory (six on this machine).
      -
      - default
 
-The whole of ``.ci/run`` took 40 minutes 29 seconds of wall time on 8 cores (219 CPU minutes),
-against CI's limit of 120 minutes. It is over the 30 minutes aimed at, because the five macro_rw
-runs of about 28 minutes each set the length. On a machine with 2 cores the same run would take
-about two hours, so a later trim of the whole-macro benches is needed there.
+The whole-macro runs set the length: five macro_rw runs of about 35 minutes start together, and
+the five wake runs follow. The mismatch rows at five corners (450 short runs) added about
+80 CPU minutes. The run of commit 11a12ce started at 18:22 and had not ended when these records
+were written (at 19:25 it was in column_read at ss_cold), so ``.ci/run`` is now over the
+60 minutes aimed at on 8 cores. Moving the wake bench and the mismatch rows off the whole-macro
+runs' path, or shortening the macro_rw schedule, is the next step.

@@ -145,6 +145,30 @@ Step-down late and VB below VDDP after the access
    while the plate falls, and a stronger pull-back, are the next attempt. The rows step_hold,
    peak_before_step and vb_undershoot stay in ``signoff/pending``.
 
+Access over 10 ns at ss_cold (second attempt)
+   The dummy predecode path lost its two margin stages (WLEN now comes 0.79 ns after the last
+   predecode line at ss_cold and 0.22 ns at ff_hot), the replica pulls its bitline with four
+   cells, and the plate joins SAE at the last two stages. The precharge gate is lifted to VDDP by
+   a PMOS. On the schematic core, before the core was drawn, the slowest read took 9.99 ns at
+   ss_cold (4.65 ns at tt). With the drawn core the sign-off run gives 12.48 ns at ss_cold and
+   10.43 ns at sf_cold: the wordline takes 2.6 ns from WLEN to 90% through the extracted core and
+   the plate comes 2.9 ns after that. The read of word 0 (doc/access_ss_cold.png) shows why: the
+   plate's 2 um pull-down, sized for a 1 ns fall at ff_hot, takes about 8 ns at ss_cold, so the
+   previous access's plate is still falling and VB is 60 mV under VDDP while the next wordline
+   rises. The plate pull-down must be sized for ss_cold and its release timed, not its strength.
+   The row stays in ``signoff/pending``.
+
+Step-down at ss_cold (second attempt)
+   The precharge is now re-engaged at STEP or at the replica wordline's fall, and the plate falls
+   through a small pull-down once the precharge gate is low. On the schematic core vb_low_mv went
+   from -192 mV to -54 mV at tt (-57 mV at ss_cold), the peak came 0.67 ns (tt) and 1.22 ns
+   (ss_cold) before STEP, and step_hold_mv was 4.9 mV at tt and 154 mV at ss_cold. With the drawn
+   core the sign-off run gives step_hold_mv of 310 mV (ss_cold) and 317 mV (sf_cold), the peak
+   14 ps to 98 ps after STEP at every corner, and vb_low_mv from -77 mV (tt) to -108 mV
+   (sf_cold). The pass gate's release waits for the pull-back gate, which the extracted wiring
+   slows at 1.14 V and 0 C, and VB sags while the plate waits. The rows step_hold,
+   peak_before_step and vb_undershoot stay in ``signoff/pending``.
+
 Boost below the limit on the extracted core
    The drawn core gave 262 mV of boost at tt where the schematic with its estimated loads gave
    348 mV. VB carries about 440 fF of extracted wiring, 180 fF of it the VB n-well strip, which

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Plots one read of a macro_rw run: python3 scripts/plot_access.py RUN_FOLDER CORNER OUT.png"""
+"""Plots one read of a macro_rw run: python3 scripts/plot_access.py RUN_FOLDER CORNER NETLIST OUT.png
+
+NETLIST says what the run simulated, for the title (schematic, extracted core).
+"""
 
 import sys
 from pathlib import Path
@@ -14,7 +17,7 @@ from measure import schedule  # noqa: E402
 from measure.rawfile import read  # noqa: E402
 
 
-def main(folder, corner, target):
+def main(folder, corner, netlist, target):
     waves = read(Path(folder) / "macro_rw.raw")
     cycles = schedule.read_write()
     index = next(number for number, cycle in enumerate(cycles) if cycle.op == "read")
@@ -37,12 +40,12 @@ def main(folder, corner, target):
     bottom.set_ylabel("V")
     bottom.legend(loc="upper right", fontsize=8)
     bottom.grid(alpha=0.3)
-    figure.suptitle(f"macro_rw at {corner}, schematic: read of word {address}", fontsize=10)
+    figure.suptitle(f"macro_rw at {corner}, {netlist}: read of word {address}", fontsize=10)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
+    if len(sys.argv) != 5:
         sys.exit(__doc__)
     main(*sys.argv[1:])

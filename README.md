@@ -19,8 +19,8 @@ SystemVerilog that runs inside ngspice through d_cosim and Verilator.
                          A, AN, WLEN                      |    |       | PREN, WE, D, RD, ISO
           +------------------+   SELN[15:0]   +-----------v-+  |       |
           | sram_row_decoder |--------------->| sram_wordline |  |       |
-          +------------------+                | boost + 16    |  |       |
-                                              | word drivers  |  |       |
+          +------------------+                | boost + 17    |  |       |
+                                              | drivers, drawn|  |       |
                        VB, BOOST, STEP <----> +-------+-------+  |       |
           +--------------+  WLR, SAE, STEP            | WL[15:0] |       |
           | sram_replica |<-------------------------- |          |       |
@@ -34,42 +34,49 @@ SystemVerilog that runs inside ngspice through d_cosim and Verilator.
 
 ## Results
 
-Every figure below comes from the schematic, since no block is drawn yet, and was printed by
-`signoff run signoff/sram16x16.toml` on commit f9e1ff5 (the run behind `.ci/run`). A figure is
-the worst over the corners named, and the corner that set it is given. The corners are tt
-(1.20 V, 27 C), ss_cold (1.14 V, 0 C, MIM low), ff_hot (1.26 V, 70 C, MIM high), sf_cold
-(1.14 V, 0 C) and fs_hot (1.26 V, 70 C).
+The figures below were printed by `.ci/run` on commit 11a12ce, on a clean clone. The wordline
+core (boost generator, MIM capacitor and 17 word drivers) is drawn, and every bench that holds
+it simulates its extracted netlist (capacitance only); every other block is simulated from its
+schematic. A figure is the worst over the corners named, and the corner that set it is given.
+The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, 0 C, MIM low), ff_hot (1.26 V, 70 C, MIM
+high), sf_cold (1.14 V, 0 C) and fs_hot (1.26 V, 70 C).
 
-| row | limit | figure | corners run | worst at | status |
-|---|---|---|---|---|---|
-| function_typical (bit errors) | 0 | 0 | tt | tt | met |
-| function (bit errors) | 0 | 0 | all five | every corner | met on the schematic; the extracted core is not drawn |
-| access | at most 10 ns | 11.64 ns | all five | ss_cold | missed (tt 5.52 ns, sf_cold 9.67 ns) |
-| access_stretch | at most 6 ns | 11.64 ns | all five | ss_cold | stretch, missed |
-| wordline_boost | at least 300 mV | 372 mV | all five | ss_cold | met |
-| wordline_peak | at most 1.95 V | 1.776 V | all five | ff_hot | met |
-| device_voltage | at most 1.95 V | 1.791 V | all five | ff_hot | met |
-| read_snm | at least 40 mV | 197 mV | tt, 30 seeds | tt | met |
-| wake | at most 100 ns | 61.7 ns | all five | ss_cold | met, including one- and two-cycle SLEEP pulses |
-| retention (bits lost) | 0 | 0 | all five | every corner | met; Q also held through every sleep (wake.q_held_errors = 0) |
-| standby | at most 3 uA | 1.52 uA | ff_hot | ff_hot | met (transistors only, see below) |
-| standby_stretch | at most 1 uA | 1.52 uA | ff_hot | ff_hot | stretch, missed |
-| supply_current | at most 400 uA | 239 uA | tt | tt | met (transistors only) |
-| sequencer_reset (unknown outputs) | 0 | 0 | once, Icarus | | met |
-| model_access, sequencer_bench, flow rows | | | | | not built yet |
-| bitline_signal (project) | at least 90 mV | 1165 mV | all five | sf_cold | met |
-| sense_offset (project) | sigma at most 15 mV | 10.6 mV | tt, 30 seeds | tt | met |
-| step_hold (project) | at most 50 mV | 141 mV | all five | ss_cold | missed (tt 19 mV) |
-| boost_before_sae (project) | at least 0 ns | 0.34 ns | all five | ff_hot | met |
-| peak_before_step (project) | at least 0 ns | -0.042 ns | all five | ss_cold | missed |
-| unselected_wordline (project) | at most 100 mV | 14 mV | all five | fs_hot | met |
-| vb_undershoot (project) | at least -100 mV | -212 mV | all five | ff_hot | missed |
+| row | limit | figure | corners run | worst at | netlist | status |
+|---|---|---|---|---|---|---|
+| function_typical (bit errors) | 0 | 0 | tt | tt | extracted core | met |
+| function (bit errors) | 0 | 0 | all five | every corner | extracted core | met |
+| access | at most 10 ns | 12.48 ns | all five | ss_cold | extracted core | missed (sf_cold 10.43 ns, tt 5.68 ns) |
+| access_stretch | at most 6 ns | 12.48 ns | all five | ss_cold | extracted core | stretch, missed |
+| wordline_boost | at least 300 mV | 330 mV | all five | ss_cold | extracted core | met |
+| wordline_peak | at most 1.95 V | 1.771 V | all five | ff_hot | extracted core | met |
+| device_voltage | at most 1.95 V | 1.771 V | all five | ff_hot | extracted core | met |
+| read_snm | at least 40 mV | 145.6 mV | all five, 30 seeds each | sf_cold | extracted core | met |
+| wake | at most 100 ns | 61.96 ns | all five | ss_cold | extracted core | met, including one- and two-cycle SLEEP pulses |
+| retention (bits lost) | 0 | 0 | all five | every corner | extracted core | met; Q also held through every sleep (wake.q_held_errors = 0) |
+| standby | at most 3 uA | 1.53 uA | ff_hot | ff_hot | extracted core | met (transistors only, see below) |
+| standby_stretch | at most 1 uA | 1.53 uA | ff_hot | ff_hot | extracted core | stretch, missed |
+| supply_current | at most 400 uA | 298 uA | tt | tt | extracted core | met (transistors only) |
+| sequencer_reset (unknown outputs) | 0 | 0 | once, Icarus | | RTL | met |
+| model_access, sequencer_bench, flow rows | | | | | | not built yet |
+| core_boost (drawn core alone) | at least 300 mV | 310 mV | all five | ss_cold | extracted | met |
+| sense_offset (project) | sigma at most 15 mV | 11.1 mV | all five, 30 seeds each | ff_hot | schematic | met |
+| weak_cell_read (project) | 0 wrong reads | 0 | all five, 30 seeds each | every corner | extracted core | met |
+| standby_array_state (project) | 0 cells | 0 | ff_hot, tt | every corner | extracted core | met |
+| bitline_signal (project) | at least 90 mV | 1137 mV | all five | fs_hot | extracted core | met |
+| step_hold (project) | at most 50 mV | 317 mV | all five | sf_cold | extracted core | missed (tt 96 mV, ff_hot 5 mV) |
+| boost_before_sae (project) | at least 0 ns | 0.23 ns | all five | ff_hot | extracted core | met |
+| peak_before_step (project) | at least 0 ns | -0.098 ns | all five | ss_cold | extracted core | missed |
+| unselected_wordline (project) | at most 100 mV | 18.9 mV | all five | fs_hot | extracted core | met |
+| vb_undershoot (project) | at least -100 mV | -108 mV | all five | sf_cold | extracted core | missed (tt -77 mV) |
+| restore_after_wordline (project) | at least 0 ns | 0.53 ns | all five | ff_hot | extracted core | met |
+| predecode_margin (project) | at least 0.2 ns | 0.22 ns | all five | ff_hot | extracted core | met |
 
-The standby and supply-current figures hold the transistors only. The sequencer runs inside
-ngspice as a co-simulated model, so its own leakage and switching current are not in the run and
-are not added yet. The standby figure is taken with CLK held low and every input static; with CLK
-running while asleep the same bench prints 2.19 uA. Every miss is listed with its reason in
-`signoff/pending`, and `doc/failures.rst` records the attempts.
+The drawn core measures 5,545 um2, with 1,965 fF of extracted wiring capacitance. The standby and supply-current figures hold the transistors
+only. The sequencer runs inside ngspice as a co-simulated model, so its own leakage and switching
+current are not in the run and are not added yet. The standby figure is taken with CLK held low
+and every input static; with CLK running while asleep the same bench prints 2.19 uA. Every miss
+is listed with its reason in `signoff/pending`, and `doc/failures.rst` records the attempts. The
+crossings of the supply, temperature and MIM ranges (`make crossings`) were not run.
 
 ![Read of word 0 at tt](doc/access_tt.png)
 
@@ -80,7 +87,9 @@ in `signoff/pending` are not met or not built yet.
 
 ## Set-up
 
-The EDA tools (ngspice 45, Verilator, Icarus Verilog, Yosys, signoff) come with the machine.
+The EDA tools (ngspice 45, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout, signoff) come
+with the machine. `make layout` draws the wordline core into build/layout/ before any bench that
+holds it can run.
 Python needs `pip install -r requirements.txt`.
 
 Run the main job, the checkerboard and its inverse written and read at 50 MHz at the typical
@@ -104,6 +113,8 @@ every configuration in `signoff/`, and prints `signoff/pending`.
 | benches/ | ngspice decks; the whole-macro decks are typed out by scripts/gen_benches.py |
 | measure/ | the figures of the whole-macro benches, from ngspice's raw files |
 | tb/ | the sequencer's reset test in Icarus |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| signoff/ | the sign-off configurations (the macro, and the drawn core on its own), the locked limits and the open items |
 | tests/ | pytest tests, planted faults (tests/faults) and test inputs (tests/cases) |
+| layout/ | the Magic script of the wordline core and its picture script |
+| crossings/ | the configuration behind `make crossings` |
 | doc/ | the design review, the design failures and the datasheet |
