@@ -314,7 +314,6 @@ about 25 s to every whole-macro run. Each ngspice run of the macro holds about 3
 
 The whole-macro runs set the length: five macro_rw runs of about 35 minutes start together, and
 the five wake runs follow. The mismatch rows at five corners (450 short runs) added about
-80 CPU minutes. The run of commit 11a12ce started at 18:22 and had not ended when these records
-were written (at 19:25 it was in column_read at ss_cold), so ``.ci/run`` is now over the
-60 minutes aimed at on 8 cores. Moving the wake bench and the mismatch rows off the whole-macro
+80 CPU minutes. The whole of ``.ci/run`` on commit 11a12ce took 79 minutes of wall time on 8 cores, so it is
+over the 60 minutes aimed at. Moving the wake bench and the mismatch rows off the whole-macro
 runs' path, or shortening the macro_rw schedule, is the next step.
