@@ -217,17 +217,22 @@ foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * unselected wordlines
+* row_max is set out of range before each measure, so a measure that fails cannot pass on the
+* previous row's value.
 let unselected = 0
 foreach row 0 1 2 3 4 7 8 9 10 11 12 13 14 15
+  let row_max = 10
   meas tran row_max max v(WL$row) from=0 to=$&t_end_run
   if row_max > unselected
     let unselected = row_max
   end
 end
+let row_max = 10
 meas tran row_max max v(WL6) from=0 to=$&t_on2
 if row_max > unselected
   let unselected = row_max
 end
+let row_max = 10
 meas tran row_max max v(WL5) from=$&t_on2 to=$&t_end_run
 if row_max > unselected
   let unselected = row_max
