@@ -249,7 +249,8 @@ CPU time
 --------
 
 The figures are ngspice's analysis time (operating point and transient) in the ``.ci/run`` of
-commit 11a12ce, with six sign-off runs sharing the 8 cores with two or three other simulations,
+commit 11a12ce, and for the decks that print no analysis time (column_read, snm, sa_offset,
+wordline) the wall time of each run from its deck to its log, with six sign-off runs sharing the 8 cores with two or three other simulations,
 so they are about a third longer than on an idle machine. Loading and expanding the netlist adds
 about 25 s to every whole-macro run. Each ngspice run of the macro holds about 3 GB, so
 ``.ci/run`` gives signoff one job for every 3 GB of memory (six on this machine).
@@ -289,21 +290,27 @@ about 25 s to every whole-macro run. Each ngspice run of the macro holds about 3
      - 30
    * - column_read, 30 seeds a corner
      - 1
-     - 718 for all 30
-     - 920 for 28 of 30
-     - similar
+     - 902 for all 30
+     - 1244 for all 30
+     - 784 (ff_hot), 1148 (sf_cold), 846 (fs_hot)
      - default
    * - snm, 30 seeds a corner
      -
-     - about 25 a seed
-     - about 25 a seed
-     - similar
+     - 817 for all 30
+     - 697 for all 30
+     - 671 (ff_hot), 639 (sf_cold), 648 (fs_hot)
      - default
    * - sa_offset, 30 seeds a corner
      -
-     - a few a seed
-     - a few a seed
-     - similar
+     - 64 for all 30
+     - 56 for all 30
+     - 70 (ff_hot), 69 (sf_cold), 75 (fs_hot)
+     - default
+   * - wordline (core configuration, extracted core)
+     - 2
+     - 157
+     - 146
+     - 158 (ff_hot), 244 (sf_cold), 180 (fs_hot)
      - default
    * - reset (Icarus)
      -
