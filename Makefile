@@ -42,7 +42,7 @@ checkerboard: netlists cosim layout
 signoff: netlists cosim layout
 	signoff run signoff/sram16x16.toml
 
-# crossings of the supply, temperature and MIM ranges, outside CI (doc/crossings.rst)
+# crossings of the supply, temperature and MIM ranges, outside CI
 CROSSING_CORNERS := ss_cold ss_cold_mim_high ff_hot_low_supply fs_cold_low_supply sf_hot_high_supply
 CROSSING_BENCHES := wordline snm sa_offset column_read standby
 

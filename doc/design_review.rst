@@ -159,7 +159,8 @@ The third review read the landed netlists, figures and waveforms of the first si
      - requirement missed
      - The precharge is re-engaged at STEP or at the replica wordline's fall, whichever comes
        first, and the plate falls only after the precharge gate is low, through a 2 um pull-down.
-       The pass gate is released at STEP only once the pull-back is on.
+       The pass gate is released at STEP only once the pull-back is on. The three rows are still
+       missed after three attempts (Design failures) and stay open.
      - ``macro_rw.step_hold_mv``, ``macro_rw.peak_to_step_ns`` and ``macro_rw.vb_low_mv`` at every
        corner, and the same figures of the core's own bench.
    * - C3

@@ -169,6 +169,21 @@ Step-down at ss_cold (second attempt)
    slows at 1.14 V and 0 C, and VB sags while the plate waits. The rows step_hold,
    peak_before_step and vb_undershoot stay in ``signoff/pending``.
 
+Step-down at ss_cold (third attempt)
+   We pulled the precharge gate to VB with a PMOS once the replica wordline passed 80% of VDDP,
+   released that pull-up at STEP, let the close re-engage the precharge only one stage after the
+   replica wordline's rise, widened the pull-back's set pair from 8 um to 12 um and the replica's
+   STEP driver from 48 um to 72 um, and gave the plate a 3 um pull-down. It was tried on the
+   schematic core only, in the core's own bench at all five corners. step_hold_mv fell from
+   248 mV to 134 mV at ss_cold (84 mV at sf_cold, under 4 mV at tt, ff_hot and fs_hot) and the
+   peak came 0.19 ns to 0.73 ns before STEP at every corner. VB, however, sank further, with
+   vb_low_mv at -110 mV (ss_cold), -168 mV (sf_cold) and -124 mV (ff_hot) against -73 mV for the
+   second attempt at ss_cold, most likely because the precharge now turns off at the replica's
+   80% point while the selected wordline is still charging. The wordline also peaked at 1.86 V at ff_hot, with
+   2.06 V across the VB domain. Since the schematic already missed two of the three rows, the
+   attempt was not drawn, and the circuit of the second attempt stays. The rows step_hold,
+   peak_before_step and vb_undershoot stay in ``signoff/pending`` after three attempts.
+
 Boost below the limit on the extracted core
    The drawn core gave 262 mV of boost at tt where the schematic with its estimated loads gave
    348 mV. VB carries about 440 fF of extracted wiring, 180 fF of it the VB n-well strip, which

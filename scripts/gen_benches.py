@@ -110,19 +110,24 @@ def saves(detail=True, cells=False):
     return lines + [".save i(vvdd)"]
 
 
-def transient(cycles, raw, measures=(), preset=False):
+def transient(cycles, raw, measures=(), preset=False, trtol=None):
     """The run. Measures go in the control section, since a .meas card makes batch ngspice run
     the transient a second time. A preset run starts from its initial conditions, with the
-    periphery collapsed."""
+    periphery collapsed.
+
+    ngspice drops trtol from 7 to 1 in any circuit that holds XSPICE devices, here the
+    co-simulated sequencer and its bridges. A bench that sets trtol keeps that value instead,
+    chosen from a run at tt against trtol 1 (design review, CPU time)."""
     stop = schedule.edge_time(len(cycles))
-    return ["", "* run", f".tran 0.1n {ns(stop)} 0 1n" + " uic" * preset, ".control", "set filetype=binary", "run", f"write {raw}",
-            *measures, "rusage time", ".endc", ".end"]
+    tolerance = [f"set xtrtol={trtol}"] if trtol else []
+    return ["", "* run", f".tran 0.1n {ns(stop)} 0 1n" + " uic" * preset, ".control", "set filetype=binary", *tolerance,
+            "run", f"write {raw}", *measures, "rusage time", ".endc", ".end"]
 
 
 def macro_rw():
     cycles = schedule.read_write()
     lines = header("macro_rw", cycles) + ["", "* array opposite to the first pattern"]
-    lines += array_ic(schedule.read_write_preset()) + ["", "* probes"] + saves() + transient(cycles, "macro_rw.raw", preset=True)
+    lines += array_ic(schedule.read_write_preset()) + ["", "* probes"] + saves() + transient(cycles, "macro_rw.raw", preset=True, trtol=2)
     return lines
 
 
@@ -138,7 +143,7 @@ def power():
 def wake():
     cycles, stored, _ = schedule.wake()
     lines = header("wake", cycles) + ["", "* array and Q preloaded"] + array_ic(stored) + q_preset(schedule.wake_q_preset())
-    lines += ["", "* probes"] + saves() + transient(cycles, "wake.raw", preset=True)
+    lines += ["", "* probes"] + saves() + transient(cycles, "wake.raw", preset=True, trtol=4)
     return lines
 
 

@@ -75,8 +75,9 @@ The drawn core measures 5,545 um2, with 1,965 fF of extracted wiring capacitance
 only. The sequencer runs inside ngspice as a co-simulated model, so its own leakage and switching
 current are not in the run and are not added yet. The standby figure is taken with CLK held low
 and every input static; with CLK running while asleep the same bench prints 2.19 uA. Every miss
-is listed with its reason in `signoff/pending`, and `doc/failures.rst` records the attempts. The
-crossings of the supply, temperature and MIM ranges (`make crossings`) were not run.
+is listed with its reason in `signoff/pending`, and the Design failures document records the
+attempts. The crossings of the supply, temperature and MIM ranges (`make crossings`, outside CI)
+are given in the Crossings document.
 
 ![Read of word 0 at tt](doc/access_tt.png)
 
