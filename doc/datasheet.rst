@@ -81,32 +81,32 @@ last Q bit at half the supply, into 50 fF.
      - fs_hot
      - limit
    * - access, CLK to Q (ns)
-     - 5.68
-     - 12.48
-     - 3.61
-     - 10.43
-     - 4.62
+     - 5.73
+     - 12.52
+     - 3.63
+     - 10.48
+     - 4.63
      - 10
    * - wordline boost above VDD (mV)
      - 421
-     - 330
+     - 328
      - 474
      - 370
      - 442
      - at least 300
    * - wordline peak (V)
-     - 1.667
+     - 1.666
      - 1.514
-     - 1.771
-     - 1.573
-     - 1.743
+     - 1.769
+     - 1.569
+     - 1.742
      - at most 1.95
    * - wake, SLEEP low to first correct read (ns)
-     - 55.7
-     - 62.0
+     - 55.8
+     - 62.1
      - 53.6
-     - 60.0
-     - 54.6
+     - 60.1
+     - 54.7
      - 100
    * - average current, read and write in turn at 50 MHz (uA)
      - 298
@@ -139,29 +139,29 @@ two from the falling edge), extracted core:
      - tt
      - ss_cold
    * - WLEN at half swing
-     - 2.22
-     - 5.36
+     - 2.26
+     - 5.38
    * - selected wordline at 90% of VDDP
-     - 3.45
-     - 7.95
+     - 3.49
+     - 8.01
    * - bottom plate at half swing
-     - 4.81
-     - 10.86
+     - 4.86
+     - 10.90
    * - SAE at half swing
-     - 5.15
-     - 11.47
+     - 5.20
+     - 11.52
    * - STEP at half swing
-     - 5.59
-     - 12.29
+     - 5.64
+     - 12.34
    * - last Q bit at half swing
-     - 5.68
-     - 12.48
+     - 5.73
+     - 12.52
    * - wordline below 10% of VDD, from CLK falling
      - 2.83
-     - 6.24
+     - 6.28
    * - every bitline back above 90% of VDDP, from CLK falling
-     - 5.78
-     - 10.03
+     - 5.74
+     - 10.00
 
 At ss_cold most of the access goes into the sequencer's clock-to-output (2.5 ns), the window
 path (WLEN 5.4 ns after CLK), the wordline's rise through the drawn core (2.6 ns) and the wait

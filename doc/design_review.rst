@@ -250,11 +250,11 @@ CPU time
 --------
 
 The figures are ngspice's analysis time (operating point and transient) in the ``.ci/run`` of
-commit 11a12ce, and for the decks that print no analysis time (column_read, snm, sa_offset,
-wordline) the wall time of each run from its deck to its log, with six sign-off runs sharing the 8 cores with two or three other simulations,
-so they are about a third longer than on an idle machine. Loading and expanding the netlist adds
-about 25 s to every whole-macro run. Each ngspice run of the macro holds about 3 GB, so
-``.ci/run`` gives signoff one job for every 3 GB of memory (six on this machine).
+commit 13ea3d4 on an otherwise idle machine, and for the decks that print no analysis time
+(column_read, snm, sa_offset, wordline) the wall time of each run from its deck to its log.
+Loading and expanding the netlist adds about 25 s to every whole-macro run and about 8 s to every
+short run. Each ngspice run of the macro holds about 3 GB, so ``.ci/run`` gives the macro's
+configuration one job for every 3 GB of memory (six on this machine).
 
 .. list-table::
    :header-rows: 1
@@ -265,53 +265,53 @@ about 25 s to every whole-macro run. Each ngspice run of the macro holds about 3
      - ss_cold (s)
      - other corners (s)
      - minutes set
-   * - macro_rw
+   * - macro_rw, trtol 2
      - 67
-     - 2099
-     - 2020
-     - 1912 (ff_hot), 2115 (sf_cold), 2067 (fs_hot)
+     - 1384
+     - 1384
+     - 1294 (ff_hot), 1426 (sf_cold), 1355 (fs_hot)
      - 100
-   * - wake
+   * - wake, trtol 4
      - 44
-     - 896
-     - 869
-     - 823 (ff_hot), 906 (sf_cold), 892 (fs_hot)
+     - 502
+     - 466
+     - 465 (ff_hot), 486 (sf_cold), 476 (fs_hot)
      - 100
    * - power
      - 15
-     - 408
+     - 358
      - not run (tt only)
      -
      - 60
    * - standby
      - 8
-     - under 30
+     - 29
      - not run
-     - 24 (ff_hot)
+     - 21 (ff_hot)
      - 30
    * - column_read, 30 seeds a corner
      - 1
-     - 902 for all 30
-     - 1244 for all 30
-     - 784 (ff_hot), 1148 (sf_cold), 846 (fs_hot)
+     - 734 for all 30
+     - 1047 for all 30
+     - 654 (ff_hot), 987 (sf_cold), 657 (fs_hot)
      - default
    * - snm, 30 seeds a corner
      -
-     - 817 for all 30
-     - 697 for all 30
-     - 671 (ff_hot), 639 (sf_cold), 648 (fs_hot)
+     - 664 for all 30
+     - 636 for all 30
+     - 553 (ff_hot), 588 (sf_cold), 537 (fs_hot)
      - default
    * - sa_offset, 30 seeds a corner
      -
-     - 64 for all 30
-     - 56 for all 30
-     - 70 (ff_hot), 69 (sf_cold), 75 (fs_hot)
+     - 76 for all 30
+     - 69 for all 30
+     - 74 (ff_hot), 83 (sf_cold), 73 (fs_hot)
      - default
    * - wordline (core configuration, extracted core)
      - 2
-     - 157
-     - 146
-     - 158 (ff_hot), 244 (sf_cold), 180 (fs_hot)
+     - 188
+     - 169
+     - 173 (ff_hot), 260 (sf_cold), 200 (fs_hot)
      - default
    * - reset (Icarus)
      -
@@ -320,8 +320,67 @@ about 25 s to every whole-macro run. Each ngspice run of the macro holds about 3
      -
      - default
 
-The whole-macro runs set the length: five macro_rw runs of about 35 minutes start together, and
-the five wake runs follow. The mismatch rows at five corners (450 short runs) added about
-80 CPU minutes. The whole of ``.ci/run`` on commit 11a12ce took 79 minutes of wall time on 8 cores, so it is
-over the 60 minutes aimed at. Moving the wake bench and the mismatch rows off the whole-macro
-runs' path, or shortening the macro_rw schedule, is the next step.
+The core configuration also reruns the wordline bench at the five corners for its MIM fault,
+so it needs about 2,000 CPU seconds in all.
+
+ngspice drops trtol from 7 to 1 in any circuit with XSPICE devices, so the whole-macro benches
+ran at trtol 1 until commit 2640ae7 and macro_rw alone took about 10,000 CPU seconds. The
+benches now set it. These macro_rw runs at tt on the extracted core chose the value. The runs at
+trtol 1, 2 and 7 ran side by side, so their times compare; 3 and 4 ran later under another
+load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trtol
+     - access (ns)
+     - step_hold (mV)
+     - peak_before_step (ns)
+     - vb_undershoot (mV)
+     - restore_after_wordline (ns)
+     - analysis (s)
+   * - 1
+     - 5.676
+     - 96.4
+     - -0.029
+     - -76.5
+     - 0.873
+     - 1640
+   * - 2
+     - 5.731
+     - 98.3
+     - -0.044
+     - -75.8
+     - 0.877
+     - 1252
+   * - 3
+     - 5.715
+     - 103.7
+     - -0.023
+     - -74.8
+     - 0.853
+     -
+   * - 4
+     - 5.788
+     - 104.6
+     - -0.042
+     - -73.4
+     - 0.851
+     -
+   * - 7
+     - 5.875
+     - 109.6
+     - -0.042
+     - -70.3
+     - 0.864
+     - 810
+
+trtol 2 keeps access within 1% and the step-down figures within 2 mV of trtol 1, and saves a
+quarter of the run, so macro_rw uses 2. The wake figure is counted in clock edges plus the read
+time, and at trtol 4 it moved by 0.07 ns (55.68 ns against 55.75 ns) while the run fell from
+949 s to 571 s, so wake uses 4. power and standby stay at 1.
+
+The macro's configuration (17,100 CPU seconds) took 51 minutes on six jobs, and the core's
+configuration then took 10 more, so the whole ``.ci/run`` of commit 13ea3d4 took 63 minutes.
+``.ci/run`` now starts the core's configuration beside the macro's on a seventh job, where the
+memory left over allows it.
