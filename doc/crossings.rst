@@ -42,13 +42,12 @@ block's shortest benches there once, outside CI:
 ss_cold is the sign-off corner itself and stands here as the MIM-low half of the ss pair. At
 each case we ran the wordline core's own bench, the read SNM and the sense amplifier offset
 (30 mismatch samples each), the column read with mismatch (30 samples) and the standby bench.
-The whole macro (macro_rw, the checkerboard and its inverse) ran at ff_hot_low_supply, where the
-boost is largest against the lowest supply.
+The whole macro (macro_rw, the checkerboard and its inverse) ran at ff_hot_low_supply.
 
 All of it was made by ``make crossings`` on commit 2640ae7, with the wordline core extracted
 from its drawn layout (capacitance only) and every other block from its schematic. That commit's
-macro_rw deck left ngspice at its trtol of 1; the sign-off benches now set 2 (design review, CPU
-time), which at tt moved access by 55 ps.
+macro_rw deck left ngspice at its trtol of 1. The sign-off bench now sets 2 (design review, CPU
+time), which moved access by 55 ps at tt.
 
 Rows of the specification and the project
 -----------------------------------------

@@ -326,8 +326,8 @@ so it needs about 2,000 CPU seconds in all.
 ngspice drops trtol from 7 to 1 in any circuit with XSPICE devices, so the whole-macro benches
 ran at trtol 1 until commit 2640ae7 and macro_rw alone took about 10,000 CPU seconds. The
 benches now set it. These macro_rw runs at tt on the extracted core chose the value. The runs at
-trtol 1, 2 and 7 ran side by side, so their times compare; 3 and 4 ran later under another
-load.
+trtol 1, 2 and 7 ran side by side, so their times compare. The runs at 3 and 4 ran later under
+another load, and their times are left out.
 
 .. list-table::
    :header-rows: 1
@@ -383,4 +383,6 @@ time, and at trtol 4 it moved by 0.07 ns (55.68 ns against 55.75 ns) while the r
 The macro's configuration (17,100 CPU seconds) took 51 minutes on six jobs, and the core's
 configuration then took 10 more, so the whole ``.ci/run`` of commit 13ea3d4 took 63 minutes.
 ``.ci/run`` now starts the core's configuration beside the macro's on a seventh job, where the
-memory left over allows it.
+memory left over allows it. The ``.ci/run`` of commit 6d6d591 did so and took 53 minutes, with
+the same figures. The macro's configuration took 53 minutes of it and the core's 34 minutes
+beside it.

@@ -68,7 +68,7 @@ Sign-off over the hour
    2 mV against trtol 1, and cut the run by a quarter. trtol 4 moved the wake figure by 0.07 ns
    and cut that run by 40%. macro_rw now runs at 2 and wake at 4 (design review, CPU time).
    ``.ci/run`` then took 63 minutes, 10 of them the core's own configuration after the macro's,
-   so the core's configuration now runs beside the macro's.
+   so the core's configuration now runs beside the macro's. The next run took 53 minutes.
 
 Sequencer
 ---------

@@ -34,7 +34,8 @@ SystemVerilog that runs inside ngspice through d_cosim and Verilator.
 
 ## Results
 
-The figures below were printed by `.ci/run` on commit 13ea3d4, on a clean clone. The wordline
+The figures below were printed by `.ci/run` on commit 6d6d591, on a clean clone, and match those
+of commit 13ea3d4 figure for figure. That run took 53 minutes on 8 cores. The wordline
 core (boost generator, MIM capacitor and 17 word drivers) is drawn, and every bench that holds
 it simulates its extracted netlist (capacitance only); every other block is simulated from its
 schematic. A figure is the worst over the corners named, and the corner that set it is given.
