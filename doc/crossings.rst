@@ -47,7 +47,7 @@ The whole macro (macro_rw, the checkerboard and its inverse) ran at ff_hot_low_s
 All of it was made by ``make crossings`` on commit 2640ae7, with the wordline core extracted
 from its drawn layout (capacitance only) and every other block from its schematic. That commit's
 macro_rw deck left ngspice at its trtol of 1. The sign-off bench now sets 2 (design review, CPU
-time), which moved access by 55 ps at tt.
+time).
 
 Rows of the specification and the project
 -----------------------------------------

@@ -385,4 +385,8 @@ configuration then took 10 more, so the whole ``.ci/run`` of commit 13ea3d4 took
 ``.ci/run`` now starts the core's configuration beside the macro's on a seventh job, where the
 memory left over allows it. The ``.ci/run`` of commit 6d6d591 did so and took 53 minutes, with
 the same figures. The macro's configuration took 53 minutes of it and the core's 34 minutes
-beside it.
+beside it. With the core's runs on the seventh job, the CPU seconds of that run, summed over the
+five corners, were 7,193 (macro_rw), 2,429 (wake), 366 (power, tt), 55 (standby), 3,873
+(column_read), 3,395 (snm), 338 (sa_offset), and 1,631 for the core's wordline bench plus 1,993
+for its MIM fault. The macro's benches came within 15% of the table, and the core's own runs
+took about 1.6 times as long.

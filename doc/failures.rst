@@ -64,11 +64,9 @@ Sign-off over the hour
    ``.ci/run`` took 79 minutes once read SNM and sense offset ran at five corners and the core was
    extracted. The five macro_rw runs alone used about 10,000 CPU seconds. ngspice drops trtol
    from 7 to 1 in any circuit with XSPICE devices, and the co-simulated sequencer puts the whole
-   macro under that. At tt, trtol 2 moved access by 55 ps (1%) and the step-down figures by under
-   2 mV against trtol 1, and cut the run by a quarter. trtol 4 moved the wake figure by 0.07 ns
-   and cut that run by 40%. macro_rw now runs at 2 and wake at 4 (design review, CPU time).
-   ``.ci/run`` then took 63 minutes, 10 of them the core's own configuration after the macro's,
-   so the core's configuration now runs beside the macro's. The next run took 53 minutes.
+   macro under that. macro_rw now runs at trtol 2 and wake at 4, chosen from runs at tt against
+   trtol 1 (design review, CPU time). The core's own configuration, which ran after the macro's,
+   now runs beside it.
 
 Sequencer
 ---------
