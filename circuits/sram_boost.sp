@@ -18,8 +18,10 @@ Xreengage_step reengage_mid STEP VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=
 Xreengage_close reengage_mid wlr_low VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ window close
 Xlift precharge_gate lift_gate VDDP VB sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gate most of the way up from VDDP
 Xtrack precharge_gate precharge_on VB VB sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ finishes the gate and tracks VB while the plate rises
-Xprecharge_on_p precharge_on precharge_gate VB VB sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the precharge device
-Xprecharge_on_n precharge_on precharge_gate VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ flips once the copy is nearly off
+Xprecharge_on_p precharge_on precharge_gate VB VB sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the precharge device
+Xprecharge_on_n precharge_on precharge_gate VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ flips once the copy is nearly off, equal to the pfet to keep that trip point
+Xprecharge_off_p precharge_off precharge_on VDDP VDDP sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ starts the plate while the lift is still letting go
+Xprecharge_off_n precharge_off precharge_on VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ end of access
 
 * lift gate, VB level so the lift never conducts back from a boosted gate
 Xlift_idle lift_gate wlr_high VB VB sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ between accesses
@@ -31,7 +33,7 @@ Xlift_on_c lift_m2 start_b VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as
 
 * bottom plate
 Xstart_p start_b wlr_late VDDP VDDP sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ closes the plate pfet at window close, once the gate is low
-Xstart_na start_b lift_gate start_mid VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ stacked pair, the lift is off
+Xstart_na start_b precharge_off start_mid VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ stacked pair, the precharge is off
 Xstart_nb start_mid precharge_gate VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ stacked pair, the gate is up
 Xkeep_p start_b BOOST VDDP VDDP sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
 Xkeep_n start_b BOOST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper

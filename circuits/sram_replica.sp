@@ -36,7 +36,8 @@ Xgate_high12 VDDP WLR VDDP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as
 Xgate_high13 VDDP WLR VDDP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ access gate of a cell holding 1
 Xgate_high14 VDDP WLR VDDP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ access gate of a cell holding 1
 Xgate_high15 VDDP WLR VDDP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ access gate of a cell holding 1
-cw_wlr WLR VSS 16f
+* No wire estimate on WLR: the drawn core's strap from the replica driver to the detector
+* already carries more than a row's wire.
 
 * replica cells, storage node held low
 * Four cells pull the replica bitline, so it trips while a real bitline has moved a quarter as far.
@@ -89,8 +90,8 @@ Xready_ip ready ready_b VDDP VDDP sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=
 Xready_in ready ready_b VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ end of the window
 Xsae_b_pa sae_b ready VDDP VDDP sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ end of the window
 Xsae_b_pb sae_b BOOST VDDP VDDP sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drops SAE with the plate
-Xsae_b_na sae_b BOOST sae_b_mid VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ plate next to the output, it comes last
-Xsae_b_nb sae_b_mid ready VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ stacked pair, drives the SAE driver at fanout four
+Xsae_b_na sae_b BOOST sae_b_mid VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ plate next to the output, it comes last
+Xsae_b_nb sae_b_mid ready VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ stacked pair, drives the SAE driver at fanout two
 Xsae_p SAE sae_b VDDP VDDP sky130_fd_pr__pfet_01v8 W=96 L=0.15 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 16 sense amplifiers, about 0.6 pF, in 0.2 ns
 Xsae_n SAE sae_b VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ SAE off at the end of the window
 cw_sae SAE VSS 15f

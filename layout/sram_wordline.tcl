@@ -363,20 +363,22 @@ device wlr_late_p p 1 0.15 {wlr_late wlr_low VDDP}
 device start_p p 8 0.15 {start_b wlr_late VDDP}
 device keep_p p 0.42 1 {start_b BOOST VDDP}
 device plate_p p 80 0.15 {BOOST start_b VDDP}
+device precharge_off_p p 8 0.15 {precharge_off precharge_on VDDP}
 
 region sub VSS
+device precharge_off_n n 1 0.15 {precharge_off precharge_on VSS}
 device detect_n n 4 0.15 {detect WLR VSS}
 device wlr_high_n n 2 0.15 {wlr_high detect VSS}
 device wlr_low_n n 0.84 0.15 {wlr_low wlr_high VSS}
 device wlr_late_n n 1 0.15 {wlr_late wlr_low VSS}
 device start_nb n 12 0.15 {start_mid precharge_gate VSS}
-device start_na n 12 0.15 {start_b lift_gate start_mid}
+device start_na n 12 0.15 {start_b precharge_off start_mid}
 device keep_n n 0.42 1 {start_b BOOST VSS}
 device plate_n n 2 0.15 {BOOST start_b VSS}
 device lift_on_c n 8 0.15 {lift_m2 start_b VSS}
 device lift_on_b n 8 0.15 {lift_m1 precharge_on lift_m2}
 device lift_on_a n 8 0.15 {lift_gate wlr_high lift_m1}
-device precharge_on_n n 2 0.15 {precharge_on precharge_gate VSS}
+device precharge_on_n n 4 0.15 {precharge_on precharge_gate VSS}
 device reengage_close n 6 0.15 {reengage_mid wlr_low VSS}
 device reengage_step n 16 0.15 {reengage_mid STEP VSS}
 device reengage n 16 0.15 {precharge_gate VDDP reengage_mid}
@@ -386,7 +388,7 @@ device lift_idle p 1 0.15 {lift_gate wlr_high VB}
 device lift_off p 12 0.15 {lift_gate precharge_on VB}
 device lift_hold p 1 0.15 {lift_gate start_b VB}
 device lift p 16 0.15 {precharge_gate lift_gate VDDP}
-device precharge_on_p p 2 0.15 {precharge_on precharge_gate VB}
+device precharge_on_p p 4 0.15 {precharge_on precharge_gate VB}
 device track p 3 0.15 {precharge_gate precharge_on VB}
 device precharge p 32 0.15 {VB precharge_gate VDDP}
 close_region
@@ -446,7 +448,7 @@ finish_cell
 use_cell sram_wordline_boost
 wire WLR 0 $boost_wlr_x
 wire detect 1
-wire precharge_on 1
+wire precharge_on 13
 wire VDDP 2
 wire VB 3
 wire wlr_high 3
@@ -462,6 +464,7 @@ wire wlr_late 11
 wire start_mid 11
 wire lift_m1 11
 wire lift_m2 12
+wire precharge_off 12
 finish_cell
 
 # boost capacitor, VB on the top plate
