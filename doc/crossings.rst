@@ -47,7 +47,9 @@ The whole macro (macro_rw, the checkerboard and its inverse) ran at ff_hot_low_s
 All of it was made by ``make crossings`` on commit 2640ae7, with the wordline core extracted
 from its drawn layout (capacitance only) and every other block from its schematic. That commit's
 macro_rw deck left ngspice at its trtol of 1. The sign-off bench now sets 2 (design review, CPU
-time).
+time). The boost chain, the replica, the window driver with its predecode margin and the output
+latch changed after that commit (third access attempt in Design failures), and the crossings
+were not run again on them.
 
 Rows of the specification and the project
 -----------------------------------------

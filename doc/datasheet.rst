@@ -81,35 +81,35 @@ last Q bit at half the supply, into 50 fF.
      - fs_hot
      - limit
    * - access, CLK to Q (ns)
-     - 5.73
-     - 12.52
-     - 3.63
-     - 10.48
-     - 4.63
+     - 5.15
+     - 11.14
+     - 3.31
+     - 9.29
+     - 4.26
      - 10
    * - wordline boost above VDD (mV)
-     - 421
-     - 328
-     - 474
-     - 370
-     - 442
+     - 439
+     - 323
+     - 494
+     - 375
+     - 461
      - at least 300
    * - wordline peak (V)
-     - 1.666
-     - 1.514
-     - 1.769
-     - 1.569
-     - 1.742
+     - 1.688
+     - 1.531
+     - 1.788
+     - 1.592
+     - 1.763
      - at most 1.95
    * - wake, SLEEP low to first correct read (ns)
-     - 55.8
-     - 62.1
-     - 53.6
-     - 60.1
-     - 54.7
+     - 55.2
+     - 60.9
+     - 53.3
+     - 59.0
+     - 54.3
      - 100
    * - average current, read and write in turn at 50 MHz (uA)
-     - 298
+     - 311
      -
      -
      -
@@ -118,12 +118,12 @@ last Q bit at half the supply, into 50 fF.
    * - standby current, CLK low (uA)
      -
      -
-     - 1.53
+     - 1.80
      -
      -
      - 3
 
-The access at ss_cold and sf_cold misses the specification's 10 ns. The currents hold the
+The access at ss_cold misses the specification's 10 ns. The currents hold the
 transistors only, not the co-simulated sequencer.
 
 Read timing
@@ -139,34 +139,34 @@ two from the falling edge), extracted core:
      - tt
      - ss_cold
    * - WLEN at half swing
-     - 2.26
-     - 5.38
+     - 2.22
+     - 5.26
    * - selected wordline at 90% of VDDP
-     - 3.49
-     - 8.01
+     - 3.35
+     - 7.70
    * - bottom plate at half swing
-     - 4.86
-     - 10.90
+     - 4.40
+     - 9.69
    * - SAE at half swing
-     - 5.20
-     - 11.52
+     - 4.69
+     - 10.22
    * - STEP at half swing
-     - 5.64
-     - 12.34
+     - 5.12
+     - 11.04
    * - last Q bit at half swing
-     - 5.73
-     - 12.52
+     - 5.15
+     - 11.14
    * - wordline below 10% of VDD, from CLK falling
      - 2.83
-     - 6.28
+     - 6.30
    * - every bitline back above 90% of VDDP, from CLK falling
-     - 5.74
+     - 5.70
      - 10.00
 
 At ss_cold most of the access goes into the sequencer's clock-to-output (2.5 ns), the window
-path (WLEN 5.4 ns after CLK), the wordline's rise through the drawn core (2.6 ns) and the wait
-for the bottom plate (2.9 ns after the wordline's 90% point). SAE follows the plate by 0.6 ns
-and Q follows SAE by 1.0 ns.
+path (WLEN 5.3 ns after CLK), the wordline's rise through the drawn core (2.4 ns) and the wait
+for the bottom plate (2.0 ns after the wordline's 90% point). SAE follows the plate by 0.5 ns
+and Q follows SAE by 0.9 ns.
 
 Wordline core
 -------------
@@ -174,11 +174,11 @@ Wordline core
 The boost generator, its MIM capacitor and the 17 word drivers (16 rows and the replica) are
 drawn in Magic by ``layout/sram_wordline.tcl`` and extracted with capacitance only.
 
-The core measures 5,545 um2 and carries 1,965 fF of extracted wiring capacitance. The boost
+The core measures 5,843 um2 and carries 1,973 fF of extracted wiring capacitance. The boost
 capacitor is a 30 um by 14 um cap_mim_m3_1 (about 860 fF), sized on the extracted VB load of
 about 475 fF of wiring, 180 fF of it the VB n-well strip under the 17 drivers, plus the gates
 and junctions of the selectors. The core's own bench (``signoff/sram_wordline.toml``) gives
-310 mV of boost at ss_cold on the extracted netlist.
+318 mV of boost at ss_cold on the extracted netlist.
 
 .. image:: sram_wordline_layout.png
 

@@ -148,9 +148,12 @@ The third review read the landed netlists, figures and waveforms of the first si
      - requirement missed
      - The precharge gate is lifted to VDDP by a PMOS from VDDP whose gate is on the VB level, so
        it never conducts back from a boosted gate, and a PMOS from VB tracks it up while the plate
-       rises. The plate starts once a copy of the precharge device is off. Trip and read are
-       joined first in the replica and the plate joins at the last two stages of SAE. The dummy
-       predecode path lost its two margin stages. The VB inventory is given in the datasheet.
+       rises. The plate starts once a copy of the precharge device is off, while the lift lets
+       go. Trip and read are joined first in the replica and the plate joins at the last two
+       stages of SAE. The dummy predecode path lost its two margin stages and ends in an RC on a
+       kit resistor, which keeps its margin at ff_hot while the window driver is fast at ss_cold.
+       The VB inventory is given in the datasheet. Access at ss_cold is still missed after three
+       attempts (Design failures).
      - ``macro_rw.stage_*_ns`` (the stages of the slowest read), ``macro_rw.access_ns`` (row
        access) and ``macro_rw.wlen_after_predecode_ns`` (row predecode_margin, 0.2 ns).
    * - C2
@@ -390,3 +393,10 @@ five corners, were 7,193 (macro_rw), 2,429 (wake), 366 (power, tt), 55 (standby)
 (column_read), 3,395 (snm), 338 (sa_offset), and 1,631 for the core's wordline bench plus 1,993
 for its MIM fault. The macro's benches came within 15% of the table, and the core's own runs
 took about 1.6 times as long.
+
+The ``.ci/run`` of commit e5fe5e4, after the third access attempt, took 40 minutes on the same
+seven jobs. Its CPU seconds, summed over the five corners, were 5,686 (macro_rw), 1,970 (wake),
+281 (power, tt), 38 (standby), 2,804 (column_read), 2,053 (snm), 227 (sa_offset), and 1,622 for
+the core's wordline bench plus 1,512 for its MIM fault (wall time of each run, as the core's
+logs print no analysis time). Every bench ran shorter than on commit 6d6d591, and the cause
+was not looked into.

@@ -192,6 +192,28 @@ Step-down at ss_cold (third attempt)
    attempt was not drawn, and the circuit of the second attempt stays. The rows step_hold,
    peak_before_step and vb_undershoot stay in ``signoff/pending`` after three attempts.
 
+Access over 10 ns at ss_cold (third attempt)
+   At ss_cold a PMOS of the kit gives only about 25 uA to 40 uA per um, judged from the edges it
+   drives in the core's own bench, and the drawn core's wiring made every stage of the boost chain
+   40% to 100% slower than on the schematic. The plate now starts from an inverter on the copy of
+   the precharge device, so it no longer waits for the lift to let go, which happens while the
+   plate rises. The copy is twice as wide. The replica lost its estimated 16 fF of wordline wire,
+   because the drawn strap from the replica driver to the detector already carries 23 fF more than
+   a row's wiring, and the plate pair of the SAE gate went from 12 um to 20 um. In the core's own
+   bench at ss_cold these moved SAE 0.67 ns earlier and raised the boost from 310 mV to 318 mV.
+   Outside the core, WLEN took 0.7 ns to rise into the 16 NAND3 gates, so the window driver went
+   from 10 um to 24 um, and the Q driver of the output latch was widened. The faster window driver
+   alone took the predecode margin at ff_hot to 0.17 ns. The dummy path therefore ends in a 15 kohm
+   kit resistor, whose RC adds about the same 60 ps at every corner, and the margin is back at
+   0.24 ns. Two more changes were tried and left out. A wider lift and lift stack gained 0.16 ns
+   but took the boost at ss_cold to 269 mV, because VB pays for the lift gate's charge. A 13 um
+   select pull-up in the word driver loaded the row NAND3 more than it sped up the select node. The
+   sign-off run of commit e5fe5e4 gives 11.14 ns at ss_cold, and sf_cold now meets the limit with
+   9.29 ns. The wider drivers raised standby at ff_hot from 1.53 uA to 1.80 uA. What is left at
+   ss_cold is the sequencer's 2.5 ns, the window path (0.65 ns of it the predecode margin that
+   ff_hot sets) and chains of PMOS edges in the word driver, the boost chain and the output latch.
+   The row stays in ``signoff/pending`` after three attempts.
+
 Boost below the limit on the extracted core
    The drawn core gave 262 mV of boost at tt where the schematic with its estimated loads gave
    348 mV. VB carries about 440 fF of extracted wiring, 180 fF of it the VB n-well strip, which

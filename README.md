@@ -34,8 +34,8 @@ SystemVerilog that runs inside ngspice through d_cosim and Verilator.
 
 ## Results
 
-The figures below were printed by `.ci/run` on commit 6d6d591, on a clean clone, and match those
-of commit 13ea3d4 figure for figure. That run took 53 minutes on 8 cores. The wordline
+The figures below were printed by `.ci/run` on commit e5fe5e4, on a clean clone. That run took
+40 minutes on 8 cores. The wordline
 core (boost generator, MIM capacitor and 17 word drivers) is drawn, and every bench that holds
 it simulates its extracted netlist (capacitance only); every other block is simulated from its
 schematic. A figure is the worst over the corners named, and the corner that set it is given.
@@ -46,39 +46,42 @@ high), sf_cold (1.14 V, 0 C) and fs_hot (1.26 V, 70 C).
 |---|---|---|---|---|---|---|
 | function_typical (bit errors) | 0 | 0 | tt | tt | extracted core | met |
 | function (bit errors) | 0 | 0 | all five | every corner | extracted core | met |
-| access | at most 10 ns | 12.52 ns | all five | ss_cold | extracted core | missed (sf_cold 10.48 ns, tt 5.73 ns) |
-| access_stretch | at most 6 ns | 12.52 ns | all five | ss_cold | extracted core | stretch, missed |
-| wordline_boost | at least 300 mV | 328 mV | all five | ss_cold | extracted core | met |
-| wordline_peak | at most 1.95 V | 1.769 V | all five | ff_hot | extracted core | met |
-| device_voltage | at most 1.95 V | 1.769 V | all five | ff_hot | extracted core | met |
-| read_snm | at least 40 mV | 145.6 mV | all five, 30 seeds each | sf_cold | extracted core | met |
-| wake | at most 100 ns | 62.12 ns | all five | ss_cold | extracted core | met, including one- and two-cycle SLEEP pulses |
+| access | at most 10 ns | 11.14 ns | all five | ss_cold | extracted core | missed (sf_cold 9.29 ns, tt 5.15 ns) |
+| access_stretch | at most 6 ns | 11.14 ns | all five | ss_cold | extracted core | stretch, missed |
+| wordline_boost | at least 300 mV | 323 mV | all five | ss_cold | extracted core | met |
+| wordline_peak | at most 1.95 V | 1.788 V | all five | ff_hot | extracted core | met |
+| device_voltage | at most 1.95 V | 1.788 V | all five | ff_hot | extracted core | met |
+| read_snm | at least 40 mV | 134.9 mV | all five, 30 seeds each | sf_cold | extracted core | met |
+| wake | at most 100 ns | 60.91 ns | all five | ss_cold | extracted core | met, including one- and two-cycle SLEEP pulses |
 | retention (bits lost) | 0 | 0 | all five | every corner | extracted core | met; Q also held through every sleep (wake.q_held_errors = 0) |
-| standby | at most 3 uA | 1.53 uA | ff_hot | ff_hot | extracted core | met (transistors only, see below) |
-| standby_stretch | at most 1 uA | 1.53 uA | ff_hot | ff_hot | extracted core | stretch, missed |
-| supply_current | at most 400 uA | 298 uA | tt | tt | extracted core | met (transistors only) |
+| standby | at most 3 uA | 1.80 uA | ff_hot | ff_hot | extracted core | met (transistors only, see below) |
+| standby_stretch | at most 1 uA | 1.80 uA | ff_hot | ff_hot | extracted core | stretch, missed |
+| supply_current | at most 400 uA | 311 uA | tt | tt | extracted core | met (transistors only) |
 | sequencer_reset (unknown outputs) | 0 | 0 | once, Icarus | | RTL | met |
 | model_access, sequencer_bench, flow rows | | | | | | not built yet |
-| core_boost (drawn core alone) | at least 300 mV | 310 mV | all five | ss_cold | extracted | met |
+| core_boost (drawn core alone) | at least 300 mV | 318 mV | all five | ss_cold | extracted | met |
 | sense_offset (project) | sigma at most 15 mV | 11.3 mV | all five, 30 seeds each | ff_hot | schematic | met |
 | weak_cell_read (project) | 0 wrong reads | 0 | all five, 30 seeds each | every corner | extracted core | met |
 | standby_array_state (project) | 0 cells | 0 | ff_hot, tt | every corner | extracted core | met |
-| bitline_signal (project) | at least 90 mV | 1137 mV | all five | fs_hot | extracted core | met |
-| step_hold (project) | at most 50 mV | 313 mV | all five | sf_cold | extracted core | missed (tt 98 mV, ff_hot 5 mV) |
-| boost_before_sae (project) | at least 0 ns | 0.23 ns | all five | ff_hot | extracted core | met |
-| peak_before_step (project) | at least 0 ns | -0.103 ns | all five | ss_cold | extracted core | missed |
-| unselected_wordline (project) | at most 100 mV | 18.9 mV | all five | fs_hot | extracted core | met |
-| vb_undershoot (project) | at least -100 mV | -108 mV | all five | sf_cold | extracted core | missed (tt -76 mV) |
-| restore_after_wordline (project) | at least 0 ns | 0.52 ns | all five | ff_hot | extracted core | met |
-| predecode_margin (project) | at least 0.2 ns | 0.22 ns | all five | ff_hot | extracted core | met |
+| bitline_signal (project) | at least 90 mV | 1016 mV | all five | fs_hot | extracted core | met |
+| step_hold (project) | at most 50 mV | 319 mV | all five | sf_cold | extracted core | missed (tt 104 mV, ff_hot 5 mV) |
+| boost_before_sae (project) | at least 0 ns | 0.19 ns | all five | ff_hot | extracted core | met |
+| peak_before_step (project) | at least 0 ns | -0.108 ns | all five | ss_cold | extracted core | missed |
+| unselected_wordline (project) | at most 100 mV | 19.4 mV | all five | fs_hot | extracted core | met |
+| vb_undershoot (project) | at least -100 mV | -107 mV | all five | sf_cold | extracted core | missed (tt -65 mV) |
+| restore_after_wordline (project) | at least 0 ns | 0.47 ns | all five | ff_hot | extracted core | met |
+| predecode_margin (project) | at least 0.2 ns | 0.24 ns | all five | ff_hot | extracted core | met |
 
-The drawn core measures 5,545 um2, with 1,965 fF of extracted wiring capacitance. The standby and supply-current figures hold the transistors
-only. The sequencer runs inside ngspice as a co-simulated model, so its own leakage and switching
-current are not in the run and are not added yet. The standby figure is taken with CLK held low
-and every input static; with CLK running while asleep the same bench prints 2.19 uA. Every miss
+The drawn core measures 5,843 um2, with 1,973 fF of extracted wiring capacitance. The standby
+and supply-current figures hold the transistors only. The sequencer runs inside ngspice as a
+co-simulated model, so its own leakage and switching current are not in the run and are not
+added yet. The standby figure is taken with CLK held low and every input static. With CLK
+running while asleep the same bench gave 2.19 uA in a run recorded with commit 3a6b87b, before
+the output latch and the window driver were widened, and that case was not run again. Every miss
 is listed with its reason in `signoff/pending`, and the Design failures document records the
 attempts. The crossings of the supply, temperature and MIM ranges (`make crossings`, outside CI)
-are given in the Crossings document.
+are given in the Crossings document. They were run on commit 2640ae7, before the third access
+attempt, and not again since.
 
 ![Read of word 0 at tt](doc/access_tt.png)
 
