@@ -91,7 +91,7 @@ Xready_in ready ready_b VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as
 Xsae_b_pa sae_b ready VDDP VDDP sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ end of the window
 Xsae_b_pb sae_b BOOST VDDP VDDP sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drops SAE with the plate
 Xsae_b_na sae_b BOOST sae_b_mid VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ plate next to the output, it comes last
-Xsae_b_nb sae_b_mid ready VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ stacked pair, drives the SAE driver at fanout two
+Xsae_b_nb sae_b_mid ready VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ stacked pair, drives the SAE driver at fanout about five
 Xsae_p SAE sae_b VDDP VDDP sky130_fd_pr__pfet_01v8 W=96 L=0.15 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 16 sense amplifiers, about 0.6 pF, in 0.2 ns
 Xsae_n SAE sae_b VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ SAE off at the end of the window
 cw_sae SAE VSS 15f

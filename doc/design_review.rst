@@ -399,4 +399,5 @@ seven jobs. Its CPU seconds, summed over the five corners, were 5,686 (macro_rw)
 281 (power, tt), 38 (standby), 2,804 (column_read), 2,053 (snm), 227 (sa_offset), and 1,622 for
 the core's wordline bench plus 1,512 for its MIM fault (wall time of each run, as the core's
 logs print no analysis time). Every bench ran shorter than on commit 6d6d591, and the cause
-was not looked into.
+was not looked into. The ``.ci/run`` of commit 03b837c, which changed only documents, took 41 minutes and
+printed the same figures.

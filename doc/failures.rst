@@ -198,8 +198,8 @@ Access over 10 ns at ss_cold (third attempt)
    40% to 100% slower than on the schematic. The plate now starts from an inverter on the copy of
    the precharge device, so it no longer waits for the lift to let go, which happens while the
    plate rises. The copy is twice as wide. The replica lost its estimated 16 fF of wordline wire,
-   because the drawn strap from the replica driver to the detector already carries 23 fF more than
-   a row's wiring, and the plate pair of the SAE gate went from 12 um to 20 um. In the core's own
+   because the drawn strap from the replica driver to the detector already carries 33 fF against
+   26 fF of wiring on a row (10 fF in the core and the array's 16 fF estimate), and the plate pair of the SAE gate went from 12 um to 20 um. In the core's own
    bench at ss_cold these moved SAE 0.67 ns earlier and raised the boost from 310 mV to 318 mV.
    Outside the core, WLEN took 0.7 ns to rise into the 16 NAND3 gates, so the window driver went
    from 10 um to 24 um, and the Q driver of the output latch was widened. The faster window driver

@@ -115,7 +115,7 @@ def control_netlist():
     lines += nand2("wl_nd", "wf_2", "wd_5", "wl_1", 1.26, 1.26, why="joins the fast and dummy paths")
     lines += inverter("wl_d1", "wl_1", "wl_2", 2, 4, why="taper towards the window driver")
     lines += inverter("wl_d2", "wl_2", "wl_3", 4, 8, why="taper towards the window driver")
-    lines += inverter("wl_d3", "wl_3", "WLEN", 8, 24, why="16 NAND3, 16 write drivers and the replica")
+    lines += inverter("wl_d3", "wl_3", "WLEN", 8, 24, why="16 NAND3, 16 write drivers and the replica; the rising edge opens the rows, so the PMOS is three times the NMOS")
     lines.append("cw_wlen WLEN VSS 40f")
 
     lines.append("* precharge: released at once, asserted once the replica wordline is down")
