@@ -30,6 +30,7 @@ netlists:
 	python3 scripts/gen_io.py
 	python3 scripts/gen_top.py
 	python3 scripts/gen_benches.py
+	python3 scripts/gen_model_benches.py
 
 # the project's own tests
 test: cosim
@@ -39,7 +40,7 @@ test: cosim
 checkerboard: netlists cosim layout
 	signoff sim signoff/sram16x16.toml macro_rw --corner tt
 
-signoff: netlists cosim layout
+signoff: netlists cosim layout sequencer-spice
 	signoff run signoff/sram16x16.toml
 
 # crossings of the supply, temperature and MIM ranges, outside CI
@@ -96,6 +97,37 @@ reset-run:
 
 reset-test: reset-run
 	grep -q '^unknown_outputs = 0$$' $(RESET_DIR)/reset.log
+
+# sequencer testbench around the timed model, with bench inputs for the model's figures
+# The log is written first and printed after, so that the target keeps vvp's exit status.
+SEQUENCER_DIR  := $(BUILD)/sequencer
+SEQUENCER_ARGS := tests/cases/sequencer_model.args
+
+.PHONY: sequencer-bench
+sequencer-bench: $(SEQUENCER_ARGS)
+	mkdir -p $(SEQUENCER_DIR)
+	$(IVERILOG) -g2012 -Wall -o $(SEQUENCER_DIR)/sequencer_tb.vvp tb/sequencer_tb.sv model/sram16x16.sv $(SEQUENCER_RTL)
+	$(VVP) -n $(SEQUENCER_DIR)/sequencer_tb.vvp $$(grep -v '^#' $(SEQUENCER_ARGS)) > $(SEQUENCER_DIR)/sequencer.log; \
+		status=$$?; cat $(SEQUENCER_DIR)/sequencer.log; exit $$status
+
+# sequencer through the stock OpenROAD flow, and its routed netlist in SPICE for the standby bench
+FLOW_DIR        := $(BUILD)/flow
+FLOW_NETLIST    := $(FLOW_DIR)/sram_sequencer_pg.v
+SEQUENCER_GATES := $(FLOW_DIR)/sram_sequencer_gates.sp
+
+.PHONY: flow sequencer-spice
+
+flow:
+	flow/run_flow.sh $(FLOW_DIR)
+
+$(FLOW_NETLIST): $(SEQUENCER_RTL) flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/write_netlist.tcl flow/run_flow.sh
+	flow/run_flow.sh $(FLOW_DIR)
+
+$(SEQUENCER_GATES): $(FLOW_NETLIST) scripts/gen_sequencer_spice.py
+	python3 scripts/gen_sequencer_spice.py $(FLOW_NETLIST) $@
+
+sequencer-spice: $(SEQUENCER_GATES)
+
 
 clean:
 	rm -rf $(BUILD)

@@ -174,13 +174,26 @@ def standby():
     stopped = schedule.edge_time(5)
     lines = header("standby", cycles, clock_cycles=0)
     lines = [line for line in lines if not line.startswith("vclk")]
+    # The routed sequencer sits beside the co-simulated one, which drives the macro, for its
+    # leakage alone. Its own 0 V source keeps its current inside i(vvdd) and measures it apart.
+    outputs = [*[f"aq{bit}" for bit in range(4)], *[f"dq{bit}" for bit in range(BITS)],
+               "wlen", "pren", "we", "rd", "clamp", "iso", "hdrn", "ready"]
+    lines.insert(len(CIRCUITS) + 1, ".include build/flow/sram_sequencer_gates.sp")
+    lines[lines.index("* pins"):lines.index("* pins")] = [
+        "* routed sequencer", "vseq vdd vdd_seq 0",
+        "xseq " + " ".join(pin.lower() for pin in PINS) + " " + " ".join(f"seq_{name}" for name in outputs)
+        + " vdd_seq vss sram_sequencer_gates",
+        *[f"cseq_{name} seq_{name} vss 5f" for name in outputs], ""]
     # CLK held low through the first part, then running for the clocked figure
     lines.insert(lines.index("* pins") + 1,
                  f"vclk clk_src 0 pulse(0 {{vdd}} {ns(stopped + PERIOD / 2)} {ns(EDGE)} {ns(EDGE)} {ns(PERIOD / 2 - EDGE)} {ns(PERIOD)})")
-    lines += ["", "* probes"] + saves(detail=False, cells=True)
+    lines += ["", "* probes"] + saves(detail=False, cells=True) + [".save i(vseq)"]
     start = stopped - 2 * PERIOD
     measures = [f"meas tran istandby avg i(vvdd) from={ns(start)} to={ns(stopped)}",
-                "let istandby_ua = -istandby * 1e6", "print istandby_ua", *unresolved_cells(start, stopped),
+                "let istandby_ua = -istandby * 1e6", "print istandby_ua",
+                f"meas tran isequencer avg i(vseq) from={ns(start)} to={ns(stopped)}",
+                "let istandby_sequencer_ua = isequencer * 1e6", "print istandby_sequencer_ua",
+                *unresolved_cells(start, stopped),
                 f"meas tran iclocked avg i(vvdd) from={ns(stopped + PERIOD)} to={ns(schedule.edge_time(8))}",
                 "let istandby_clocked_ua = -iclocked * 1e6", "print istandby_clocked_ua"]
     return lines + transient(cycles, "standby.raw", measures)

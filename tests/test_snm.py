@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import subprocess
 import sys
@@ -7,13 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "benches" / "snm_measure.py"
-CASES = ROOT / "tests" / "cases" / "snm"
+from measure import snm
 
-spec = importlib.util.spec_from_file_location("snm_measure", SCRIPT)
-snm_measure = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(snm_measure)
+ROOT = Path(__file__).resolve().parent.parent
+COMMAND = [sys.executable, "-m", "measure.snm"]
+CASES = ROOT / "tests" / "cases" / "snm"
 
 VIN = np.linspace(0.0, 1.0, 501)
 
@@ -33,13 +30,13 @@ def write_case(name, text):
     """Each case is a run folder of its own, as the sign-off tool would leave it."""
     folder = CASES / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / snm_measure.DATA_FILE).write_text(text)
+    (folder / snm.DATA_FILE).write_text(text)
     return folder
 
 
 def run_script(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
+    return subprocess.run(COMMAND, capture_output=True, text=True,
                           env=environment, cwd=ROOT)
 
 
@@ -54,7 +51,7 @@ def figure(output, name):
 # (0, 0.6) on one curve to (0.4, 1.0) on the other, so the margin is 0.4 V.
 def test_equal_halves_known_margin():
     q_out = inverter(VIN, 0.4, 0.6)
-    lobes = snm_measure.butterfly_lobes(VIN, q_out, q_out.copy())
+    lobes = snm.butterfly_lobes(VIN, q_out, q_out.copy())
     assert lobes == pytest.approx((0.4, 0.4), abs=1e-3)
 
 
@@ -66,7 +63,7 @@ def test_unequal_lobes_pick_the_smaller(order):
     wide, narrow = inverter(VIN, 0.4, 0.6), inverter(VIN, 0.3, 0.5)
     q_out, qb_out = (wide, narrow) if order == "q_wider" else (narrow, wide)
     expected = (0.41667, 0.31667) if order == "q_wider" else (0.31667, 0.41667)
-    lobe_q_high, lobe_q_low = snm_measure.butterfly_lobes(VIN, q_out, qb_out)
+    lobe_q_high, lobe_q_low = snm.butterfly_lobes(VIN, q_out, qb_out)
     assert lobe_q_high == pytest.approx(expected[0], abs=1e-3)
     assert lobe_q_low == pytest.approx(expected[1], abs=1e-3)
 
@@ -97,7 +94,7 @@ def direct_square(upper, lower_x):
 def test_smooth_butterfly_matches_direct_search():
     q_out = 0.5 * (1 - np.tanh((VIN - 0.45) / 0.05))
     qb_out = 0.5 * (1 - np.tanh((VIN - 0.55) / 0.08))
-    lobe_q_high, lobe_q_low = snm_measure.butterfly_lobes(VIN, q_out, qb_out)
+    lobe_q_high, lobe_q_low = snm.butterfly_lobes(VIN, q_out, qb_out)
     assert lobe_q_high == pytest.approx(direct_square(q_out, qb_out), abs=1e-3)
     assert lobe_q_low == pytest.approx(direct_square(qb_out, q_out), abs=1e-3)
 
@@ -105,7 +102,7 @@ def test_smooth_butterfly_matches_direct_search():
 def test_single_lobe_reads_zero():
     q_out = inverter(VIN, 0.9, 1.0)
     qb_out = inverter(VIN, 0.0, 0.1)
-    assert min(snm_measure.butterfly_lobes(VIN, q_out, qb_out)) == 0.0
+    assert min(snm.butterfly_lobes(VIN, q_out, qb_out)) == 0.0
     result = run_script(write_case("single_lobe", butterfly_text(q_out, qb_out)))
     assert result.returncode == 0
     assert figure(result.stdout, "read_snm_mv") == 0.0
@@ -114,7 +111,7 @@ def test_single_lobe_reads_zero():
 def test_missing_file_fails():
     folder = CASES / "missing"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / snm_measure.DATA_FILE).unlink(missing_ok=True)
+    (folder / snm.DATA_FILE).unlink(missing_ok=True)
     result = run_script(folder)
     assert result.returncode != 0
     assert figure(result.stdout, "read_snm_mv") is None
@@ -122,7 +119,7 @@ def test_missing_file_fails():
 
 def test_no_run_folder_fails():
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
+    result = subprocess.run(COMMAND, capture_output=True, text=True,
                             env=environment, cwd=ROOT)
     assert result.returncode != 0
     assert "read_snm_mv" not in result.stdout

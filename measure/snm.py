@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Read static noise margin from the butterfly that benches/snm.sp writes."""
 
 import os
@@ -90,17 +89,17 @@ def main(argv):
     else:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
-            print("snm_measure: SIGNOFF_DIR is not set", file=sys.stderr)
+            print("measure.snm: SIGNOFF_DIR is not set", file=sys.stderr)
             return 2
         path = Path(folder) / DATA_FILE
     try:
         vin, q_out, qb_out = load_butterfly(path)
         lobe_q_high, lobe_q_low = butterfly_lobes(vin, q_out, qb_out)
     except ButterflyError as error:
-        print(f"snm_measure: {error}", file=sys.stderr)
+        print(f"measure.snm: {error}", file=sys.stderr)
         return 1
     if min(lobe_q_high, lobe_q_low) == 0.0:
-        print("snm_measure: the butterfly has one lobe, the cell is not read stable", file=sys.stderr)
+        print("measure.snm: the butterfly has one lobe, the cell is not read stable", file=sys.stderr)
     print(f"snm_q1_mv = {lobe_q_high * 1e3:.2f}")
     print(f"snm_q0_mv = {lobe_q_low * 1e3:.2f}")
     print(f"read_snm_mv = {min(lobe_q_high, lobe_q_low) * 1e3:.2f}")
