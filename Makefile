@@ -20,7 +20,7 @@ COSIM_LIB := $(COSIM_DIR)/sram_sequencer_cosim.so
 SYNTH_DIR := $(BUILD)/synth
 RESET_DIR := $(BUILD)/reset
 
-.PHONY: all netlists cosim lint synth-check reset-run reset-test test checkerboard signoff crossings layout layout-png clean
+.PHONY: all netlists cosim lint synth-check reset-run reset-test test checkerboard signoff crossings layout layout-png standby-temperature clean
 
 all: netlists cosim
 
@@ -131,3 +131,14 @@ sequencer-spice: $(SEQUENCER_GATES)
 
 clean:
 	rm -rf $(BUILD)
+
+# standby at the fast corner over temperature, outside CI
+STANDBY_TEMPERATURES := 0 27
+
+standby-temperature: netlists cosim layout sequencer-spice
+	status=0; \
+	for temperature in $(STANDBY_TEMPERATURES); do \
+		signoff sim signoff/sram16x16.toml standby --corner ff_hot --at temp=$$temperature \
+			--out $(BUILD)/standby/temp_$$temperature || status=1; \
+	done; \
+	exit $$status

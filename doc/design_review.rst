@@ -201,6 +201,60 @@ The third review read the landed netlists, figures and waveforms of the first si
        cells.
      - ``column_read.wrong_reads`` (row weak_cell_read).
 
+Model and flow
+--------------
+
+The timed model, its bench and the sequencer's flow were read against the macro's own runs once
+they ran at every corner. These findings came out of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - The routed sequencer takes 6.9 ns from CLK rising to its outputs at ss_n40C_1v28, and
+       9.4 ns from CLK falling to WLEN, where the macro benches give the co-simulated sequencer
+       tlogic = 2.5 ns at ss_cold. 4.6 ns of it is the clock tree through the latch gate. The
+       access figures at the slow corners are optimistic by about 4 ns.
+     - requirement at risk
+     - None in this landing. Taking the sequencer off both edges of the wordline window removes
+       it from the access path. The item stays open in ``signoff/pending``.
+     - ``flow.clock_to_output_slow_ns`` printed beside ``flow.tlogic_ss_cold_ns``; pending row
+       flow-clock-to-output.
+   * - F2
+     - The same clock tree sets the inputs' hold at the slow library corner to 2.76 ns after CLK
+       rising. The sequencer testbench changes inputs 1 ns after the edge, which the zero-delay
+       model takes and the routed gates would not.
+     - minor
+     - The datasheet gives setup and hold from the flow's report with the receivers added. The
+       whole-macro benches change inputs at CLK falling, 10 ns from either edge.
+     - ``flow.input_setup_slow_ns`` and ``flow.input_hold_slow_ns``, and the fast ones.
+   * - F3
+     - The step-down saves no read energy. Against the same read with STEP kept from the core, the
+       read costs 5.5% more at tt and 7.2% more at ff_hot.
+     - technique's benefit missing
+     - Reported as measured in the datasheet. The boost's timing is reworked next, and the
+       step-down with it.
+     - ``model.step_saving_pct`` at every corner, from the model bench's two transistor runs.
+   * - F4
+     - With CLK running while asleep, the routed sequencer's clock tree ahead of its clock gate
+       draws about 16 uA (18.0 uA in all at ff_hot), as R7 expected.
+     - minor
+     - Standby is specified with CLK low. The datasheet gives the clocked figure and asks for CLK
+       to be stopped in sleep.
+     - ``standby.istandby_clocked_ua``.
+   * - F5
+     - The model's block runs leave out the bridges around the co-simulated sequencer, so its
+       access runs short of the transistors by up to 0.31 ns.
+     - minor
+     - None needed: the model holds within 3.5% at every corner.
+     - ``model.access_error_pct`` (row model_access, 10%).
+
 Project rows
 ------------
 
@@ -245,6 +299,9 @@ Project rows
    * - standby_array_state
      - standby.unresolved_cells, at ff_hot and tt
      - 0
+   * - sense_to_output
+     - model.model_t_output_ns, SAE to the last Q bit into 50 fF from the model's block run
+     - at most 1.2 ns, the output stage's budget in the plan
 
 ``signoff/sram_wordline.toml`` holds one row on the drawn core alone: core_boost
 (``wordline.wl_boost_mv``, at least 300 mV) at the five corners, on the extracted netlist.
@@ -401,3 +458,82 @@ the core's wordline bench plus 1,512 for its MIM fault (wall time of each run, a
 logs print no analysis time). Every bench ran shorter than on commit 6d6d591, and the cause
 was not looked into. The ``.ci/run`` of commit 03b837c, which changed only documents, took 41 minutes and
 printed the same figures.
+
+The ``.ci/run`` of commit 759aca2, which added the model bench, the sequencer testbench, the flow
+and the routed sequencer in the standby bench, took 112 minutes on the same seven jobs. The
+macro's configuration took 100 minutes for its rows and 9 for its faults, and the core's
+configuration took 96 minutes beside it. The per-run times below are from that run. They are
+about 1.6 times those of commit e5fe5e4 for the same decks: on this machine a whole-macro run
+takes about 1.0 s of analysis for each ns alone and 1.7 s with seven runs beside each other,
+which the earlier machine did not show. The limit for CI is 120 minutes, so the next work must
+take CPU time out, not add it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt (s)
+     - ss_cold (s)
+     - ff_hot (s)
+     - sf_cold (s)
+     - fs_hot (s)
+   * - macro_rw, analysis
+     - 2288
+     - 2234
+     - 1945
+     - 2304
+     - 2263
+   * - wake, analysis
+     - 895
+     - 860
+     - 846
+     - 878
+     - 837
+   * - power, analysis
+     - 545
+     -
+     -
+     -
+     -
+   * - standby, analysis
+     - 81
+     -
+     - 120
+     -
+     -
+   * - model, CPU of its four ngspice runs
+     - 327
+     - 314
+     - 316
+     - 324
+     - 298
+   * - column_read, 30 seeds, wall
+     - 1938
+     - 3133
+     - 1578
+     - 2870
+     - 1842
+   * - snm, 30 seeds, wall
+     - 1048
+     - 1093
+     - 969
+     - 1020
+     - 976
+   * - sa_offset, 30 seeds, wall
+     - 93
+     - 88
+     - 86
+     - 95
+     - 93
+   * - wordline (core configuration), wall
+     - 746
+     - 1981
+     - 1520
+     - 663
+     - 690
+
+The flow bench took 168 s of wall time on two cores, and the build's own flow run about as long.
+The sequencer testbench and the reset test take under a second each. The model's fault reruns
+the model bench at the five corners, which took 9 minutes at the end of the run. In column_read
+the samples whose operating point falls back to gmin stepping take two to four times as long as
+the others (Design failures), which makes it the largest bench after macro_rw.

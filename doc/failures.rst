@@ -68,8 +68,33 @@ Sign-off over the hour
    trtol 1 (design review, CPU time). The core's own configuration, which ran after the macro's,
    now runs beside it.
 
+Model block run eight times too slow
+   The model's access deck gave each charge of the read its own 0 V source in series with one
+   VDD source. The run after the header turned on took 20 s for each ns, and stopped once on
+   "timestep too small". With a separate supply source at the same level for each charge, the
+   same 21 ns took 17 s against 131 s, and the run finishes at every corner.
+
+Standby bench start state moved by the routed sequencer
+   With the routed sequencer's gates in the standby bench, ngspice needed gmin stepping for the
+   operating point, and the cells and Q outputs started from other states. The asleep current at
+   ff_hot moved from 1.80 uA to 1.66 uA, of which the sequencer's gates are 0.0045 uA. The cells
+   are still counted resolved (standby.unresolved_cells = 0). Presetting the array in the standby
+   bench would make the figure independent of the start state, and is not done yet.
+
 Sequencer
 ---------
+
+Routed sequencer slower than its co-simulated delay
+   The flow gives 6.9 ns from CLK rising to the sequencer's outputs at ss_n40C_1v28, and 9.4 ns
+   from CLK falling to WLEN, against the 2.5 ns of tlogic that the macro benches give the
+   co-simulated sequencer at ss_cold. The clock tree through the latch gate takes 4.6 ns of it,
+   and one flip-flop 2.8 ns to 4.9 ns at that library corner. No flow setting brought it near
+   2.5 ns. The access figures at the slow corners are therefore optimistic, and the item stays in
+   ``signoff/pending``. Taking the sequencer off the window's edges is the fix.
+
+Port buffers of 4 ns
+   Left to itself, the flow's port buffering chose clkdlybuf4s50_1, a delay cell of about 4 ns at
+   the slow corner, for every port. The flow now names buf_2 for the port buffers.
 
 Library named ``.so``
    vlnggen takes its output name from the first ``.v`` source, so with SystemVerilog sources it

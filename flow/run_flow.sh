@@ -29,13 +29,13 @@ RESULTS="$results" NETLIST="$work/sram_sequencer_pg.v" \
     openroad -no_init -exit "$root/flow/write_netlist.tcl" > "$work/netlist.log" 2>&1 \
     || { echo "writing the netlist failed, see $work/netlist.log" >&2; status=1; }
 
-# timing, one Liberty corner a session
+# timing, one Liberty corner an OpenROAD run
 liberty="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib"
 for corner in slow:ss_n40C_1v28 fast:ff_n40C_1v56; do
     name="${corner%%:*}"
     LIBERTY="$liberty/sky130_fd_sc_hd__${corner#*:}.lib" RESULTS="$results" \
         openroad -no_init -exit "$root/flow/report.tcl" > "$work/timing_$name.rpt" 2>&1 \
-        || { echo "the $name timing session failed, see $work/timing_$name.rpt" >&2; status=1; }
+        || { echo "the $name timing run failed, see $work/timing_$name.rpt" >&2; status=1; }
 done
 
 # figures

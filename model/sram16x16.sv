@@ -1,9 +1,8 @@
-// Timed real-number model of the sram16x16 macro, with the same pins as the transistor netlist.
-// The sequencer inside is the real RTL, so every access, sleep entry and wake follows the same
-// edges as the silicon. The analog blocks are replaced by their equations: access is the sum of
-// the read stages, read energy the sum of the charges that one read draws from VDD, and the
-// periphery rail comes up a ramp time after the header turns on. Every figure is a plusarg,
-// written by the model bench from block simulations at one corner (measure/model.py).
+// Timed real-number model of the sram16x16 macro, with the pins of the transistor netlist. The
+// sequencer inside is the real RTL, so every access, sleep entry and wake follows the same edges.
+// The analog blocks become their equations: access is the sum of the read stages, read energy the
+// charges of one read times VDD, and the periphery is usable a ramp time after the header turns
+// on. Every figure is a plusarg, which the model bench takes from block runs at one corner.
 
 `timescale 1ns / 1ps
 `default_nettype none

@@ -34,54 +34,63 @@ SystemVerilog that runs inside ngspice through d_cosim and Verilator.
 
 ## Results
 
-The figures below were printed by `.ci/run` on commit e5fe5e4, on a clean clone. That run took
-40 minutes on 8 cores. The wordline
-core (boost generator, MIM capacitor and 17 word drivers) is drawn, and every bench that holds
-it simulates its extracted netlist (capacitance only); every other block is simulated from its
-schematic. A figure is the worst over the corners named, and the corner that set it is given.
-The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, 0 C, MIM low), ff_hot (1.26 V, 70 C, MIM
-high), sf_cold (1.14 V, 0 C) and fs_hot (1.26 V, 70 C).
+The figures below were printed by `.ci/run` on commit 759aca2, on a clean clone. That run took
+112 minutes on 8 cores. The wordline core (boost generator, MIM capacitor and 17 word drivers) is
+drawn, and every bench that holds it simulates its extracted netlist (capacitance only). Every
+other block is simulated from its schematic, the sequencer runs as its RTL through d_cosim, and
+the model rows come from the timed model against a transistor run of the same corner. A figure
+is the worst over the corners named, and the corner that set it is given. The corners are tt
+(1.20 V, 27 C), ss_cold (1.14 V, 0 C, MIM low), ff_hot (1.26 V, 70 C, MIM high), sf_cold
+(1.14 V, 0 C) and fs_hot (1.26 V, 70 C).
 
-| row | limit | figure | corners run | worst at | netlist | status |
+| row | limit | figure | corners run | worst at | source | status |
 |---|---|---|---|---|---|---|
-| function_typical (bit errors) | 0 | 0 | tt | tt | extracted core | met |
-| function (bit errors) | 0 | 0 | all five | every corner | extracted core | met |
-| access | at most 10 ns | 11.14 ns | all five | ss_cold | extracted core | missed (sf_cold 9.29 ns, tt 5.15 ns) |
-| access_stretch | at most 6 ns | 11.14 ns | all five | ss_cold | extracted core | stretch, missed |
-| wordline_boost | at least 300 mV | 323 mV | all five | ss_cold | extracted core | met |
-| wordline_peak | at most 1.95 V | 1.788 V | all five | ff_hot | extracted core | met |
-| device_voltage | at most 1.95 V | 1.788 V | all five | ff_hot | extracted core | met |
-| read_snm | at least 40 mV | 134.9 mV | all five, 30 seeds each | sf_cold | extracted core | met |
-| wake | at most 100 ns | 60.91 ns | all five | ss_cold | extracted core | met, including one- and two-cycle SLEEP pulses |
-| retention (bits lost) | 0 | 0 | all five | every corner | extracted core | met; Q also held through every sleep (wake.q_held_errors = 0) |
-| standby | at most 3 uA | 1.80 uA | ff_hot | ff_hot | extracted core | met (transistors only, see below) |
-| standby_stretch | at most 1 uA | 1.80 uA | ff_hot | ff_hot | extracted core | stretch, missed |
-| supply_current | at most 400 uA | 311 uA | tt | tt | extracted core | met (transistors only) |
+| function_typical (bit errors) | 0 | 0 | tt | tt | transistors, extracted core | met |
+| function (bit errors) | 0 | 0 | all five | every corner | transistors, extracted core | met |
+| access | at most 10 ns | 11.14 ns | all five | ss_cold | transistors, extracted core | missed (sf_cold 9.29 ns, tt 5.15 ns) |
+| access_stretch | at most 6 ns | 11.14 ns | all five | ss_cold | transistors, extracted core | stretch, missed |
+| wordline_boost | at least 300 mV | 323 mV | all five | ss_cold | transistors, extracted core | met |
+| wordline_peak | at most 1.95 V | 1.788 V | all five | ff_hot | transistors, extracted core | met |
+| device_voltage | at most 1.95 V | 1.788 V | all five | ff_hot | transistors, extracted core | met |
+| read_snm | at least 40 mV | 134.9 mV | all five, 30 seeds each | sf_cold | schematic | met |
+| wake | at most 100 ns | 60.91 ns | all five | ss_cold | transistors, extracted core | met, including one- and two-cycle SLEEP pulses |
+| retention (bits lost) | 0 | 0 | all five | every corner | transistors, extracted core | met; Q also held through every sleep (wake.q_held_errors = 0) |
+| standby | at most 3 uA | 1.66 uA | ff_hot | ff_hot | transistors, extracted core, with the routed sequencer's gates | met |
+| standby_stretch | at most 1 uA | 1.66 uA | ff_hot | ff_hot | transistors, extracted core | stretch, missed |
+| supply_current | at most 400 uA | 311 uA | tt | tt | transistors, extracted core | met (the sequencer as RTL, its switching not counted) |
+| model_access | at most 10% | 3.44% | all five | sf_cold | model against transistors, extracted core | met |
+| sequencer_bench (failures) | 0 | 0 | once, Icarus | | model with the sequencer RTL | met |
 | sequencer_reset (unknown outputs) | 0 | 0 | once, Icarus | | RTL | met |
-| model_access, sequencer_bench, flow rows | | | | | | not built yet |
+| flow_routing (violations) | 0 | 0 | once | | routed netlist, sky130_fd_sc_hd | met |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.611 ns, 2.180 ns | ss_n40C_1v28, 5% derate | | routed netlist | met |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 8.492 ns, 0.428 ns | ff_n40C_1v56, 5% derate | | routed netlist | met |
+| flow_derate | at least 5% | 5% | once | | flow's constraints | met |
 | core_boost (drawn core alone) | at least 300 mV | 318 mV | all five | ss_cold | extracted | met |
 | sense_offset (project) | sigma at most 15 mV | 11.3 mV | all five, 30 seeds each | ff_hot | schematic | met |
-| weak_cell_read (project) | 0 wrong reads | 0 | all five, 30 seeds each | every corner | extracted core | met |
-| standby_array_state (project) | 0 cells | 0 | ff_hot, tt | every corner | extracted core | met |
-| bitline_signal (project) | at least 90 mV | 1016 mV | all five | fs_hot | extracted core | met |
-| step_hold (project) | at most 50 mV | 319 mV | all five | sf_cold | extracted core | missed (tt 104 mV, ff_hot 5 mV) |
-| boost_before_sae (project) | at least 0 ns | 0.19 ns | all five | ff_hot | extracted core | met |
-| peak_before_step (project) | at least 0 ns | -0.108 ns | all five | ss_cold | extracted core | missed |
-| unselected_wordline (project) | at most 100 mV | 19.4 mV | all five | fs_hot | extracted core | met |
-| vb_undershoot (project) | at least -100 mV | -107 mV | all five | sf_cold | extracted core | missed (tt -65 mV) |
-| restore_after_wordline (project) | at least 0 ns | 0.47 ns | all five | ff_hot | extracted core | met |
-| predecode_margin (project) | at least 0.2 ns | 0.24 ns | all five | ff_hot | extracted core | met |
+| weak_cell_read (project) | 0 wrong reads | 0 | all five, 30 seeds each | every corner | transistors, extracted core | met |
+| standby_array_state (project) | 0 cells | 0 | ff_hot, tt | every corner | transistors, extracted core | met |
+| bitline_signal (project) | at least 90 mV | 1016 mV | all five | fs_hot | transistors, extracted core | met |
+| sense_to_output (project) | at most 1.2 ns | 0.911 ns | all five | ss_cold | block run behind the model, extracted core | met |
+| step_hold (project) | at most 50 mV | 319 mV | all five | sf_cold | transistors, extracted core | missed (tt 104 mV, ff_hot 5 mV) |
+| boost_before_sae (project) | at least 0 ns | 0.19 ns | all five | ff_hot | transistors, extracted core | met |
+| peak_before_step (project) | at least 0 ns | -0.108 ns | all five | ss_cold | transistors, extracted core | missed |
+| unselected_wordline (project) | at most 100 mV | 19.4 mV | all five | fs_hot | transistors, extracted core | met |
+| vb_undershoot (project) | at least -100 mV | -107 mV | all five | sf_cold | transistors, extracted core | missed (tt -65 mV) |
+| restore_after_wordline (project) | at least 0 ns | 0.47 ns | all five | ff_hot | transistors, extracted core | met |
+| predecode_margin (project) | at least 0.2 ns | 0.24 ns | all five | ff_hot | transistors, extracted core | met |
 
-The drawn core measures 5,843 um2, with 1,973 fF of extracted wiring capacitance. The standby
-and supply-current figures hold the transistors only. The sequencer runs inside ngspice as a
-co-simulated model, so its own leakage and switching current are not in the run and are not
-added yet. The standby figure is taken with CLK held low and every input static. With CLK
-running while asleep the same bench gave 2.19 uA in a run recorded with commit 3a6b87b, before
-the output latch and the window driver were widened, and that case was not run again. Every miss
-is listed with its reason in `signoff/pending`, and the Design failures document records the
-attempts. The crossings of the supply, temperature and MIM ranges (`make crossings`, outside CI)
-are given in the Crossings document. They were run on commit 2640ae7, before the third access
-attempt, and not again since.
+The routed sequencer's clock-to-output is 6.93 ns from CLK rising at ss_n40C_1v28 (9.39 ns to
+WLEN from CLK falling), against the 2.5 ns that the macro benches give the co-simulated
+sequencer at ss_cold, so the access figures at the slow corners are optimistic. This is listed
+in `signoff/pending`. The step-down saves no read energy: against the same read with the
+wordline held boosted, the read costs 5.5% more at tt (datasheet, Boost and step-down). The
+standby figure holds the routed sequencer's gates (0.0045 uA) and is taken with CLK held low and
+every input static. With CLK running while asleep the same bench gives 18.0 uA, most of it the
+sequencer's clock tree ahead of its clock gate. The drawn core measures 5,843 um2, with 1,973 fF
+of extracted wiring capacitance. Every miss is listed with its reason in `signoff/pending`, and
+the Design failures document records the attempts. The crossings of the supply, temperature and
+MIM ranges (`make crossings`, outside CI) are given in the Crossings document. They were run on
+commit 2640ae7, before the third access attempt, and not again since.
 
 ![Read of word 0 at tt](doc/access_tt.png)
 
@@ -92,22 +101,27 @@ in `signoff/pending` are not met or not built yet.
 
 ## Set-up
 
-The EDA tools (ngspice 45, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout, signoff) come
-with the machine. `make layout` draws the wordline core into build/layout/ before any bench that
-holds it can run.
-Python needs `pip install -r requirements.txt`.
+The EDA tools (ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts,
+Magic, Netgen, KLayout, signoff) and the sky130A PDK come with the machine. On a fresh clone two
+commands install the Python packages, build the co-simulation library and run the project's
+tests (the measurement code, the reset test and the co-simulation build):
+
+    python3 -m pip install -r requirements.txt
+    make test
 
 Run the main job, the checkerboard and its inverse written and read at 50 MHz at the typical
-corner:
+corner (it draws the wordline core first):
 
     make checkerboard
 
-Run the project's tests (the measurement code, the reset test and the co-simulation build):
+`make signoff` builds everything, including the sequencer's flow and its transistor netlist for
+the standby bench, and runs `signoff run` on the macro's configuration. `.ci/run` installs what
+is missing, builds from source, runs `make test`, then `signoff run` on every configuration in
+`signoff/`, and prints `signoff/pending`. `make crossings` and `make standby-temperature` run
+the longer sweeps outside CI.
 
-    make test
-
-`.ci/run` installs what is missing, builds from source, runs `make test`, then `signoff run` on
-every configuration in `signoff/`, and prints `signoff/pending`.
+The timed model is `model/sram16x16.sv`. It needs the sequencer RTL beside it and its corner
+figures as plusargs, which the model bench writes for each corner (see the datasheet).
 
 ## Files
 
@@ -115,11 +129,13 @@ every configuration in `signoff/`, and prints `signoff/pending`.
 |---|---|
 | circuits/ | one block a file; `sram_array`, `sram_io`, `sram_control` and `sram16x16` are typed out by the scripts in scripts/ |
 | rtl/ | the sequencer and its co-simulation wrapper |
-| benches/ | ngspice decks; the whole-macro decks are typed out by scripts/gen_benches.py |
-| measure/ | the figures of the whole-macro benches, from ngspice's raw files |
-| tb/ | the sequencer's reset test in Icarus |
+| model/ | the timed real-number model of the macro |
+| flow/ | the sequencer's OpenROAD flow on sky130_fd_sc_hd |
+| benches/ | ngspice decks; the whole-macro and model decks are typed out by scripts/gen_benches.py and scripts/gen_model_benches.py |
+| measure/ | the figures of the benches (macro runs, model bench, flow, SNM) |
+| tb/ | the sequencer's reset test, the sequencer testbench around the model and the model's figure testbench |
 | signoff/ | the sign-off configurations (the macro, and the drawn core on its own), the locked limits and the open items |
 | tests/ | pytest tests, planted faults (tests/faults) and test inputs (tests/cases) |
 | layout/ | the Magic script of the wordline core and its picture script |
 | crossings/ | the configuration behind `make crossings` |
-| doc/ | the design review, the design failures and the datasheet |
+| doc/ | the datasheet, the design review, the design failures and the crossings |
