@@ -214,6 +214,179 @@ cw_wl5 WL5 0 16f
 .ic v(xcell5_4.q)=0 v(xcell5_5.q)={vdd} v(xcell5_6.q)=0 v(xcell5_7.q)={vdd} v(xcell5_8.q)=0 v(xcell5_9.q)={vdd} v(xcell5_10.q)=0 v(xcell5_11.q)={vdd} v(xcell5_12.q)=0 v(xcell5_13.q)={vdd} v(xcell5_14.q)=0 v(xcell5_15.q)={vdd}
 .ic v(Q0)={vdd} v(Q1)=0 v(Q2)={vdd} v(Q3)=0
 
+* operating point start
+* The periphery is started from its idle state, in which every node sits at a rail except a few
+* stack and tail nodes. From all zeros the operating point fell back to gmin stepping in about half
+* the samples, at up to three times the cost of the transient. These nodesets are released before
+* the operating point is final, so they move no result, and the cells keep their .ic presets.
+* control buffers
+.nodeset v(xbuffer_a0.mid)={vdd} v(xbuffer_a1.mid)=0 v(xbuffer_a2.mid)={vdd} v(xbuffer_a3.mid)=0
++ v(xbuffer_an0.mid)=0 v(xbuffer_an1.mid)={vdd} v(xbuffer_an2.mid)=0 v(xbuffer_an3.mid)={vdd}
++ v(xbuffer_low.mid)={vdd} v(xbuffer_pren.mid)={vdd} v(xbuffer_rd.mid)={vdd} v(xbuffer_wlen.mid)={vdd}
+* block inputs and outputs
+.nodeset v(a0)=0 v(a1)={vdd} v(a2)=0 v(a3)={vdd} v(an0)={vdd} v(an1)=0 v(an2)={vdd} v(an3)=0 v(bl0)={vdd}
++ v(bl1)={vdd} v(bl2)={vdd} v(bl3)={vdd} v(blb0)={vdd} v(blb1)={vdd} v(blb2)={vdd} v(blb3)={vdd} v(boost)=0
++ v(low)=0 v(pren)=0 v(rd)=0 v(sae)=0 v(seln0)={vdd} v(seln1)={vdd} v(seln2)={vdd} v(seln3)={vdd}
++ v(seln4)={vdd} v(seln5)={vdd} v(seln6)={vdd} v(seln7)={vdd} v(seln8)={vdd} v(seln9)={vdd} v(seln10)={vdd}
++ v(seln11)={vdd} v(seln12)={vdd} v(seln13)={vdd} v(seln14)={vdd} v(seln15)={vdd} v(selr)={vdd} v(so0)={vdd}
++ v(so1)={vdd} v(so2)={vdd} v(so3)={vdd} v(so4)={vdd} v(so5)={vdd} v(so6)={vdd} v(so7)={vdd} v(so8)={vdd}
++ v(so9)={vdd} v(so10)={vdd} v(so11)={vdd} v(so12)={vdd} v(so13)={vdd} v(so14)={vdd} v(so15)={vdd}
++ v(son0)={vdd} v(son1)={vdd} v(son2)={vdd} v(son3)={vdd} v(son4)={vdd} v(son5)={vdd} v(son6)={vdd}
++ v(son7)={vdd} v(son8)={vdd} v(son9)={vdd} v(son10)={vdd} v(son11)={vdd} v(son12)={vdd} v(son13)={vdd}
++ v(son14)={vdd} v(son15)={vdd} v(step)=0 v(vb)={vdd} v(wl0)=0 v(wl1)=0 v(wl2)=0 v(wl3)=0 v(wl4)=0 v(wl5)=0
++ v(wl6)=0 v(wl7)=0 v(wl8)=0 v(wl9)=0 v(wl10)=0 v(wl11)=0 v(wl12)=0 v(wl13)=0 v(wl14)=0 v(wl15)=0 v(wlen)=0
++ v(wlr)=0
+* decoder
+.nodeset v(xdecoder.high0_b)={vdd} v(xdecoder.high0_mid)={0.74*vdd} v(xdecoder.high1_b)={vdd}
++ v(xdecoder.high1_mid)=0 v(xdecoder.high2_b)=0 v(xdecoder.high2_mid)=0 v(xdecoder.high3_b)={vdd}
++ v(xdecoder.high3_mid)=0 v(xdecoder.low0_b)={vdd} v(xdecoder.low0_mid)={0.74*vdd} v(xdecoder.low1_b)={vdd}
++ v(xdecoder.low1_mid)=0 v(xdecoder.low2_b)=0 v(xdecoder.low2_mid)=0 v(xdecoder.low3_b)={vdd}
++ v(xdecoder.low3_mid)=0 v(xdecoder.predecode_high0)=0 v(xdecoder.predecode_high1)=0
++ v(xdecoder.predecode_high2)={vdd} v(xdecoder.predecode_high3)=0 v(xdecoder.predecode_low0)=0
++ v(xdecoder.predecode_low1)=0 v(xdecoder.predecode_low2)={vdd} v(xdecoder.predecode_low3)=0
++ v(xdecoder.row0_m1)=0 v(xdecoder.row0_m2)=0 v(xdecoder.row1_m1)=0 v(xdecoder.row1_m2)=0
++ v(xdecoder.row2_m1)=0 v(xdecoder.row2_m2)=0 v(xdecoder.row3_m1)=0 v(xdecoder.row3_m2)=0
++ v(xdecoder.row4_m1)=0 v(xdecoder.row4_m2)=0 v(xdecoder.row5_m1)=0 v(xdecoder.row5_m2)=0
++ v(xdecoder.row6_m1)=0 v(xdecoder.row6_m2)=0 v(xdecoder.row7_m1)=0 v(xdecoder.row7_m2)=0
++ v(xdecoder.row8_m1)=0 v(xdecoder.row8_m2)=0 v(xdecoder.row9_m1)=0 v(xdecoder.row9_m2)=0
++ v(xdecoder.row10_m1)=0 v(xdecoder.row10_m2)=0 v(xdecoder.row11_m1)=0 v(xdecoder.row11_m2)=0
++ v(xdecoder.row12_m1)=0 v(xdecoder.row12_m2)=0 v(xdecoder.row13_m1)=0 v(xdecoder.row13_m2)=0
++ v(xdecoder.row14_m1)=0 v(xdecoder.row14_m2)=0 v(xdecoder.row15_m1)=0 v(xdecoder.row15_m2)=0
+* wordline core
+.nodeset v(xcore.xboost.detect)={vdd} v(xcore.xboost.lift_gate)={vdd} v(xcore.xboost.lift_m1)=0
++ v(xcore.xboost.lift_m2)=0 v(xcore.xboost.precharge_gate)=0 v(xcore.xboost.precharge_off)=0
++ v(xcore.xboost.precharge_on)={vdd} v(xcore.xboost.reengage_mid)=0 v(xcore.xboost.start_b)={vdd}
++ v(xcore.xboost.start_mid)=0 v(xcore.xboost.wlr_high)=0 v(xcore.xboost.wlr_late)=0
++ v(xcore.xboost.wlr_low)={vdd} v(xcore.xdriver0.active)=0 v(xcore.xdriver0.back_gate)={vdd}
++ v(xcore.xdriver0.back_idle_mid)={vdd} v(xcore.xdriver0.back_set_mid)=0 v(xcore.xdriver0.down)={vdd}
++ v(xcore.xdriver0.down_mid)={vdd} v(xcore.xdriver0.idle)={vdd} v(xcore.xdriver0.pass_down_mid)=0
++ v(xcore.xdriver0.pass_gate)={vdd} v(xcore.xdriver0.release)=0 v(xcore.xdriver0.select)=0
++ v(xcore.xdriver1.active)=0 v(xcore.xdriver1.back_gate)={vdd} v(xcore.xdriver1.back_idle_mid)={vdd}
++ v(xcore.xdriver1.back_set_mid)=0 v(xcore.xdriver1.down)={vdd} v(xcore.xdriver1.down_mid)={vdd}
++ v(xcore.xdriver1.idle)={vdd} v(xcore.xdriver1.pass_down_mid)=0 v(xcore.xdriver1.pass_gate)={vdd}
++ v(xcore.xdriver1.release)=0 v(xcore.xdriver1.select)=0 v(xcore.xdriver2.active)=0
++ v(xcore.xdriver2.back_gate)={vdd} v(xcore.xdriver2.back_idle_mid)={vdd} v(xcore.xdriver2.back_set_mid)=0
++ v(xcore.xdriver2.down)={vdd} v(xcore.xdriver2.down_mid)={vdd} v(xcore.xdriver2.idle)={vdd}
++ v(xcore.xdriver2.pass_down_mid)=0 v(xcore.xdriver2.pass_gate)={vdd} v(xcore.xdriver2.release)=0
++ v(xcore.xdriver2.select)=0 v(xcore.xdriver3.active)=0 v(xcore.xdriver3.back_gate)={vdd}
++ v(xcore.xdriver3.back_idle_mid)={vdd} v(xcore.xdriver3.back_set_mid)=0 v(xcore.xdriver3.down)={vdd}
++ v(xcore.xdriver3.down_mid)={vdd} v(xcore.xdriver3.idle)={vdd} v(xcore.xdriver3.pass_down_mid)=0
++ v(xcore.xdriver3.pass_gate)={vdd} v(xcore.xdriver3.release)=0 v(xcore.xdriver3.select)=0
++ v(xcore.xdriver4.active)=0 v(xcore.xdriver4.back_gate)={vdd} v(xcore.xdriver4.back_idle_mid)={vdd}
++ v(xcore.xdriver4.back_set_mid)=0 v(xcore.xdriver4.down)={vdd} v(xcore.xdriver4.down_mid)={vdd}
++ v(xcore.xdriver4.idle)={vdd} v(xcore.xdriver4.pass_down_mid)=0 v(xcore.xdriver4.pass_gate)={vdd}
++ v(xcore.xdriver4.release)=0 v(xcore.xdriver4.select)=0 v(xcore.xdriver5.active)=0
++ v(xcore.xdriver5.back_gate)={vdd} v(xcore.xdriver5.back_idle_mid)={vdd} v(xcore.xdriver5.back_set_mid)=0
++ v(xcore.xdriver5.down)={vdd} v(xcore.xdriver5.down_mid)={vdd} v(xcore.xdriver5.idle)={vdd}
++ v(xcore.xdriver5.pass_down_mid)=0 v(xcore.xdriver5.pass_gate)={vdd} v(xcore.xdriver5.release)=0
++ v(xcore.xdriver5.select)=0 v(xcore.xdriver6.active)=0 v(xcore.xdriver6.back_gate)={vdd}
++ v(xcore.xdriver6.back_idle_mid)={vdd} v(xcore.xdriver6.back_set_mid)=0 v(xcore.xdriver6.down)={vdd}
++ v(xcore.xdriver6.down_mid)={vdd} v(xcore.xdriver6.idle)={vdd} v(xcore.xdriver6.pass_down_mid)=0
++ v(xcore.xdriver6.pass_gate)={vdd} v(xcore.xdriver6.release)=0 v(xcore.xdriver6.select)=0
++ v(xcore.xdriver7.active)=0 v(xcore.xdriver7.back_gate)={vdd} v(xcore.xdriver7.back_idle_mid)={vdd}
++ v(xcore.xdriver7.back_set_mid)=0 v(xcore.xdriver7.down)={vdd} v(xcore.xdriver7.down_mid)={vdd}
++ v(xcore.xdriver7.idle)={vdd} v(xcore.xdriver7.pass_down_mid)=0 v(xcore.xdriver7.pass_gate)={vdd}
++ v(xcore.xdriver7.release)=0 v(xcore.xdriver7.select)=0 v(xcore.xdriver8.active)=0
++ v(xcore.xdriver8.back_gate)={vdd} v(xcore.xdriver8.back_idle_mid)={vdd} v(xcore.xdriver8.back_set_mid)=0
++ v(xcore.xdriver8.down)={vdd} v(xcore.xdriver8.down_mid)={vdd} v(xcore.xdriver8.idle)={vdd}
++ v(xcore.xdriver8.pass_down_mid)=0 v(xcore.xdriver8.pass_gate)={vdd} v(xcore.xdriver8.release)=0
++ v(xcore.xdriver8.select)=0 v(xcore.xdriver9.active)=0 v(xcore.xdriver9.back_gate)={vdd}
++ v(xcore.xdriver9.back_idle_mid)={vdd} v(xcore.xdriver9.back_set_mid)=0 v(xcore.xdriver9.down)={vdd}
++ v(xcore.xdriver9.down_mid)={vdd} v(xcore.xdriver9.idle)={vdd} v(xcore.xdriver9.pass_down_mid)=0
++ v(xcore.xdriver9.pass_gate)={vdd} v(xcore.xdriver9.release)=0 v(xcore.xdriver9.select)=0
++ v(xcore.xdriver10.active)=0 v(xcore.xdriver10.back_gate)={vdd} v(xcore.xdriver10.back_idle_mid)={vdd}
++ v(xcore.xdriver10.back_set_mid)=0 v(xcore.xdriver10.down)={vdd} v(xcore.xdriver10.down_mid)={vdd}
++ v(xcore.xdriver10.idle)={vdd} v(xcore.xdriver10.pass_down_mid)=0 v(xcore.xdriver10.pass_gate)={vdd}
++ v(xcore.xdriver10.release)=0 v(xcore.xdriver10.select)=0 v(xcore.xdriver11.active)=0
++ v(xcore.xdriver11.back_gate)={vdd} v(xcore.xdriver11.back_idle_mid)={vdd} v(xcore.xdriver11.back_set_mid)=0
++ v(xcore.xdriver11.down)={vdd} v(xcore.xdriver11.down_mid)={vdd} v(xcore.xdriver11.idle)={vdd}
++ v(xcore.xdriver11.pass_down_mid)=0 v(xcore.xdriver11.pass_gate)={vdd} v(xcore.xdriver11.release)=0
++ v(xcore.xdriver11.select)=0 v(xcore.xdriver12.active)=0 v(xcore.xdriver12.back_gate)={vdd}
++ v(xcore.xdriver12.back_idle_mid)={vdd} v(xcore.xdriver12.back_set_mid)=0 v(xcore.xdriver12.down)={vdd}
++ v(xcore.xdriver12.down_mid)={vdd} v(xcore.xdriver12.idle)={vdd} v(xcore.xdriver12.pass_down_mid)=0
++ v(xcore.xdriver12.pass_gate)={vdd} v(xcore.xdriver12.release)=0 v(xcore.xdriver12.select)=0
++ v(xcore.xdriver13.active)=0 v(xcore.xdriver13.back_gate)={vdd} v(xcore.xdriver13.back_idle_mid)={vdd}
++ v(xcore.xdriver13.back_set_mid)=0 v(xcore.xdriver13.down)={vdd} v(xcore.xdriver13.down_mid)={vdd}
++ v(xcore.xdriver13.idle)={vdd} v(xcore.xdriver13.pass_down_mid)=0 v(xcore.xdriver13.pass_gate)={vdd}
++ v(xcore.xdriver13.release)=0 v(xcore.xdriver13.select)=0 v(xcore.xdriver14.active)=0
++ v(xcore.xdriver14.back_gate)={vdd} v(xcore.xdriver14.back_idle_mid)={vdd} v(xcore.xdriver14.back_set_mid)=0
++ v(xcore.xdriver14.down)={vdd} v(xcore.xdriver14.down_mid)={vdd} v(xcore.xdriver14.idle)={vdd}
++ v(xcore.xdriver14.pass_down_mid)=0 v(xcore.xdriver14.pass_gate)={vdd} v(xcore.xdriver14.release)=0
++ v(xcore.xdriver14.select)=0 v(xcore.xdriver15.active)=0 v(xcore.xdriver15.back_gate)={vdd}
++ v(xcore.xdriver15.back_idle_mid)={vdd} v(xcore.xdriver15.back_set_mid)=0 v(xcore.xdriver15.down)={vdd}
++ v(xcore.xdriver15.down_mid)={vdd} v(xcore.xdriver15.idle)={vdd} v(xcore.xdriver15.pass_down_mid)=0
++ v(xcore.xdriver15.pass_gate)={vdd} v(xcore.xdriver15.release)=0 v(xcore.xdriver15.select)=0
++ v(xcore.xdriver_replica.active)=0 v(xcore.xdriver_replica.back_gate)={vdd}
++ v(xcore.xdriver_replica.back_idle_mid)={vdd} v(xcore.xdriver_replica.back_set_mid)=0
++ v(xcore.xdriver_replica.down)={vdd} v(xcore.xdriver_replica.down_mid)={vdd}
++ v(xcore.xdriver_replica.idle)={vdd} v(xcore.xdriver_replica.pass_down_mid)=0
++ v(xcore.xdriver_replica.pass_gate)={vdd} v(xcore.xdriver_replica.release)=0
++ v(xcore.xdriver_replica.select)=0
+* replica
+.nodeset v(xreplica.cell0_q)=0 v(xreplica.cell1_q)=0 v(xreplica.cell2_q)=0 v(xreplica.cell3_q)=0
++ v(xreplica.read)=0 v(xreplica.read_b)={vdd} v(xreplica.read_mid)=0 v(xreplica.ready)=0
++ v(xreplica.ready_b)={vdd} v(xreplica.ready_mid)=0 v(xreplica.replica_bl)={vdd} v(xreplica.resolve1)={vdd}
++ v(xreplica.resolve2)=0 v(xreplica.resolve3)={vdd} v(xreplica.sae_b)={vdd} v(xreplica.sae_b_mid)=0
++ v(xreplica.trip)=0
+* other side of every cell
+.nodeset v(xcell0_0.qb)=0 v(xcell0_1.qb)={vdd} v(xcell0_2.qb)=0 v(xcell0_3.qb)={vdd} v(xcell1_0.qb)=0
++ v(xcell1_1.qb)={vdd} v(xcell1_2.qb)=0 v(xcell1_3.qb)={vdd} v(xcell2_0.qb)=0 v(xcell2_1.qb)={vdd}
++ v(xcell2_2.qb)=0 v(xcell2_3.qb)={vdd} v(xcell3_0.qb)=0 v(xcell3_1.qb)={vdd} v(xcell3_2.qb)=0
++ v(xcell3_3.qb)={vdd} v(xcell4_0.qb)=0 v(xcell4_1.qb)={vdd} v(xcell4_2.qb)=0 v(xcell4_3.qb)={vdd}
++ v(xcell5_0.qb)={vdd} v(xcell5_1.qb)=0 v(xcell5_2.qb)={vdd} v(xcell5_3.qb)=0 v(xcell5_4.qb)={vdd}
++ v(xcell5_5.qb)=0 v(xcell5_6.qb)={vdd} v(xcell5_7.qb)=0 v(xcell5_8.qb)={vdd} v(xcell5_9.qb)=0
++ v(xcell5_10.qb)={vdd} v(xcell5_11.qb)=0 v(xcell5_12.qb)={vdd} v(xcell5_13.qb)=0 v(xcell5_14.qb)={vdd}
++ v(xcell5_15.qb)=0 v(xcell6_0.qb)=0 v(xcell6_1.qb)={vdd} v(xcell6_2.qb)=0 v(xcell6_3.qb)={vdd}
++ v(xcell7_0.qb)=0 v(xcell7_1.qb)={vdd} v(xcell7_2.qb)=0 v(xcell7_3.qb)={vdd} v(xcell8_0.qb)=0
++ v(xcell8_1.qb)={vdd} v(xcell8_2.qb)=0 v(xcell8_3.qb)={vdd} v(xcell9_0.qb)=0 v(xcell9_1.qb)={vdd}
++ v(xcell9_2.qb)=0 v(xcell9_3.qb)={vdd} v(xcell10_0.qb)=0 v(xcell10_1.qb)={vdd} v(xcell10_2.qb)=0
++ v(xcell10_3.qb)={vdd} v(xcell11_0.qb)=0 v(xcell11_1.qb)={vdd} v(xcell11_2.qb)=0 v(xcell11_3.qb)={vdd}
++ v(xcell12_0.qb)=0 v(xcell12_1.qb)={vdd} v(xcell12_2.qb)=0 v(xcell12_3.qb)={vdd} v(xcell13_0.qb)=0
++ v(xcell13_1.qb)={vdd} v(xcell13_2.qb)=0 v(xcell13_3.qb)={vdd} v(xcell14_0.qb)=0 v(xcell14_1.qb)={vdd}
++ v(xcell14_2.qb)=0 v(xcell14_3.qb)={vdd} v(xcell15_0.qb)=0 v(xcell15_1.qb)={vdd} v(xcell15_2.qb)=0
++ v(xcell15_3.qb)={vdd}
+* write drivers
+.nodeset v(xwrite0.data_b)={vdd} v(xwrite0.enable)=0 v(xwrite0.enable_b)={vdd} v(xwrite0.enable_mid)=0
++ v(xwrite0.pull)={0.76*vdd} v(xwrite1.data_b)={vdd} v(xwrite1.enable)=0 v(xwrite1.enable_b)={vdd}
++ v(xwrite1.enable_mid)=0 v(xwrite1.pull)={0.75*vdd} v(xwrite2.data_b)={vdd} v(xwrite2.enable)=0
++ v(xwrite2.enable_b)={vdd} v(xwrite2.enable_mid)=0 v(xwrite2.pull)={0.76*vdd} v(xwrite3.data_b)={vdd}
++ v(xwrite3.enable)=0 v(xwrite3.enable_b)={vdd} v(xwrite3.enable_mid)=0 v(xwrite3.pull)={0.75*vdd}
+* sense amplifiers
+.nodeset v(xsense0.sense)={vdd} v(xsense0.sense_n)=0 v(xsense0.senseb)={vdd} v(xsense0.senseb_n)=0
++ v(xsense0.so_mid)=0 v(xsense0.son_mid)=0 v(xsense0.tail)={0.80*vdd} v(xsense1.sense)={vdd}
++ v(xsense1.sense_n)=0 v(xsense1.senseb)={vdd} v(xsense1.senseb_n)=0 v(xsense1.so_mid)=0 v(xsense1.son_mid)=0
++ v(xsense1.tail)={0.79*vdd} v(xsense2.sense)={vdd} v(xsense2.sense_n)=0 v(xsense2.senseb)={vdd}
++ v(xsense2.senseb_n)=0 v(xsense2.so_mid)=0 v(xsense2.son_mid)=0 v(xsense2.tail)={0.79*vdd}
++ v(xsense3.sense)={vdd} v(xsense3.sense_n)=0 v(xsense3.senseb)={vdd} v(xsense3.senseb_n)=0
++ v(xsense3.so_mid)=0 v(xsense3.son_mid)=0 v(xsense3.tail)={0.80*vdd} v(xsense4.sense)={vdd}
++ v(xsense4.sense_n)=0 v(xsense4.senseb)={vdd} v(xsense4.senseb_n)=0 v(xsense4.so_mid)=0 v(xsense4.son_mid)=0
++ v(xsense4.tail)={0.80*vdd} v(xsense5.sense)={vdd} v(xsense5.sense_n)=0 v(xsense5.senseb)={vdd}
++ v(xsense5.senseb_n)=0 v(xsense5.so_mid)=0 v(xsense5.son_mid)=0 v(xsense5.tail)={0.80*vdd}
++ v(xsense6.sense)={vdd} v(xsense6.sense_n)=0 v(xsense6.senseb)={vdd} v(xsense6.senseb_n)=0
++ v(xsense6.so_mid)=0 v(xsense6.son_mid)=0 v(xsense6.tail)={0.80*vdd} v(xsense7.sense)={vdd}
++ v(xsense7.sense_n)=0 v(xsense7.senseb)={vdd} v(xsense7.senseb_n)=0 v(xsense7.so_mid)=0 v(xsense7.son_mid)=0
++ v(xsense7.tail)={0.80*vdd} v(xsense8.sense)={vdd} v(xsense8.sense_n)=0 v(xsense8.senseb)={vdd}
++ v(xsense8.senseb_n)=0 v(xsense8.so_mid)=0 v(xsense8.son_mid)=0 v(xsense8.tail)={0.80*vdd}
++ v(xsense9.sense)={vdd} v(xsense9.sense_n)=0 v(xsense9.senseb)={vdd} v(xsense9.senseb_n)=0
++ v(xsense9.so_mid)=0 v(xsense9.son_mid)=0 v(xsense9.tail)={0.80*vdd} v(xsense10.sense)={vdd}
++ v(xsense10.sense_n)=0 v(xsense10.senseb)={vdd} v(xsense10.senseb_n)=0 v(xsense10.so_mid)=0
++ v(xsense10.son_mid)=0 v(xsense10.tail)={0.80*vdd} v(xsense11.sense)={vdd} v(xsense11.sense_n)=0
++ v(xsense11.senseb)={vdd} v(xsense11.senseb_n)=0 v(xsense11.so_mid)=0 v(xsense11.son_mid)=0
++ v(xsense11.tail)={0.80*vdd} v(xsense12.sense)={vdd} v(xsense12.sense_n)=0 v(xsense12.senseb)={vdd}
++ v(xsense12.senseb_n)=0 v(xsense12.so_mid)=0 v(xsense12.son_mid)=0 v(xsense12.tail)={0.80*vdd}
++ v(xsense13.sense)={vdd} v(xsense13.sense_n)=0 v(xsense13.senseb)={vdd} v(xsense13.senseb_n)=0
++ v(xsense13.so_mid)=0 v(xsense13.son_mid)=0 v(xsense13.tail)={0.80*vdd} v(xsense14.sense)={vdd}
++ v(xsense14.sense_n)=0 v(xsense14.senseb)={vdd} v(xsense14.senseb_n)=0 v(xsense14.so_mid)=0
++ v(xsense14.son_mid)=0 v(xsense14.tail)={0.80*vdd} v(xsense15.sense)={vdd} v(xsense15.sense_n)=0
++ v(xsense15.senseb)={vdd} v(xsense15.senseb_n)=0 v(xsense15.so_mid)=0 v(xsense15.son_mid)=0
++ v(xsense15.tail)={0.80*vdd}
+* output latches
+.nodeset v(xdout0.q_reset_mid)=0 v(xdout0.q_set_mid)={vdd} v(xdout0.qb)=0 v(xdout0.qb_reset_mid)={vdd}
++ v(xdout0.qb_set_mid)=0 v(xdout1.q_reset_mid)=0 v(xdout1.q_set_mid)={vdd} v(xdout1.qb)={vdd}
++ v(xdout1.qb_reset_mid)={vdd} v(xdout1.qb_set_mid)=0 v(xdout2.q_reset_mid)=0 v(xdout2.q_set_mid)={vdd}
++ v(xdout2.qb)=0 v(xdout2.qb_reset_mid)={vdd} v(xdout2.qb_set_mid)=0 v(xdout3.q_reset_mid)=0
++ v(xdout3.q_set_mid)={vdd} v(xdout3.qb)={vdd} v(xdout3.qb_reset_mid)={vdd} v(xdout3.qb_set_mid)=0
+
 .save v(vddp) v(SAE) v(BL0) v(BLB0) v(SO0) v(SON0) v(Q0) v(BL1) v(BLB1) v(SO1) v(SON1) v(Q1)
 .save v(BL2) v(BLB2) v(SO2) v(SON2) v(Q2) v(BL3) v(BLB3) v(SO3) v(SON3) v(Q3) v(xcell5_0.q) v(xcell5_1.q) v(xcell5_2.q) v(xcell5_3.q)
 .tran 20p {t_end}

@@ -38,7 +38,7 @@ Xstart_nb start_mid precharge_gate VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 a
 Xkeep_p start_b BOOST VDDP VDDP sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
 Xkeep_n start_b BOOST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
 Xplate_p BOOST start_b VDDP VDDP sky130_fd_pr__pfet_01v8 W=80 L=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ plate edge about 0.3 ns at ss_cold
-Xplate_n BOOST start_b VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ plate falls over about 1.5 ns at ff_hot
+Xplate_n BOOST start_b VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ plate down before the next access at ss_cold, wider sags VB further
 
 * boost capacitor
 XCboost VB BOOST sky130_fd_pr__cap_mim_m3_1 W=30 L=14 $ about 860 fF for 475 fF of extracted VB wiring (180 fF of it the n-well strip), larger sags VB into the next access at ss_cold

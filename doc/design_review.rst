@@ -62,9 +62,9 @@ First review
    * - R7
      - With CLK running while asleep, the sequencer's clock tree and the CLK receiver exceed 3 uA.
      - requirement at risk
-     - Standby is defined with CLK low and every input static. The sequencer gates its own clock
-       while asleep.
-     - ``standby.istandby_ua`` with CLK stopped, and ``standby.istandby_clocked_ua`` printed beside
+     - Standby is defined with CLK low and every input static. The sequencer's latches hold while
+       asleep, so running pins move nothing behind them.
+     - ``standby.istandby_ua`` with CLK stopped, and ``standby.istandby_running_ua`` printed beside
        it.
    * - R8
      - An access presented with SLEEP met the clamps at the same edge.
@@ -222,18 +222,22 @@ they ran at every corner. These findings came out of them.
        tlogic = 2.5 ns at ss_cold. 4.6 ns of it is the clock tree through the latch gate. The
        access figures at the slow corners are optimistic by about 4 ns.
      - requirement at risk
-     - None in this landing. Taking the sequencer off both edges of the wordline window removes
-       it from the access path. The item stays open in ``signoff/pending``.
-     - ``flow.clock_to_output_slow_ns`` printed beside ``flow.tlogic_ss_cold_ns``; pending row
-       flow-clock-to-output.
+     - The window now opens and closes at the clock edges (E2), so the sequencer has left the
+       access path. Its latches now set the setup time instead, with 6.11 ns from a pin to their
+       outputs at ss_n40C_1v28 against tlogic = 2.5 ns. The item stays open in
+       ``signoff/pending``.
+     - ``flow.input_to_output_slow_ns`` printed beside ``flow.tlogic_ss_cold_ns``; pending row
+       flow-latch-delay.
    * - F2
      - The same clock tree sets the inputs' hold at the slow library corner to 2.76 ns after CLK
        rising. The sequencer testbench changes inputs 1 ns after the edge, which the zero-delay
        model takes and the routed gates would not.
      - minor
-     - The datasheet gives setup and hold from the flow's report with the receivers added. The
-       whole-macro benches change inputs at CLK falling, 10 ns from either edge.
-     - ``flow.input_setup_slow_ns`` and ``flow.input_hold_slow_ns``, and the fast ones.
+     - The datasheet gives hold from the flow's report. With the latches the flow times inputs
+       that change again 4 ns after the rising edge, and the hold at the pins is 2.97 ns at
+       ss_n40C_1v28. The whole-macro benches move every pin 0.1 ns after the edge, which tests
+       the receivers' skew only.
+     - ``flow.input_hold_slow_ns`` and ``flow.input_hold_fast_ns``.
    * - F3
      - The step-down saves no read energy. Against the same read with STEP kept from the core, the
        read costs 5.5% more at tt and 7.2% more at ff_hot.
@@ -242,18 +246,85 @@ they ran at every corner. These findings came out of them.
        step-down with it.
      - ``model.step_saving_pct`` at every corner, from the model bench's two transistor runs.
    * - F4
-     - With CLK running while asleep, the routed sequencer's clock tree ahead of its clock gate
-       draws about 16 uA (18.0 uA in all at ff_hot), as R7 expected.
+     - With CLK and every pin running while asleep, the routed sequencer draws 20.9 uA and the
+       rest of the macro 8.5 uA at ff_hot (29.4 uA in all), as R7 expected.
      - minor
      - Standby is specified with CLK low. The datasheet gives the clocked figure and asks for CLK
        to be stopped in sleep.
-     - ``standby.istandby_clocked_ua``.
+     - ``standby.istandby_running_ua``, now with every pin running as well.
    * - F5
      - The model's block runs leave out the bridges around the co-simulated sequencer, so its
        access runs short of the transistors by up to 0.31 ns.
      - minor
      - None needed: the model holds within 3.5% at every corner.
      - ``model.access_error_pct`` (row model_access, 10%).
+
+Edge-timed window
+-----------------
+
+The binding access row was still missed at ss_cold after three attempts, and the cause was the
+structure: the read waited in series for the sequencer's registers (tlogic), a dummy copy of the
+address path, and then the wordline, the plate, SAE and Q. At ss_cold and sf_cold the bitlines
+were not restored by the next rising edge either, which only the late window hid. The window
+now opens at the rising edge of CLK and closes at the falling edge (WLEN is the CLK receiver
+gated by EN), and the sequencer settles every control of the next access in the low half
+through pass latches. This review worked the new timing through at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - E1
+     - With the window at the edge, the address is decoded in the setup time. Inputs that arrive
+       late open the previous row or two rows at once, and a bench whose pins change at the
+       falling edge never shows it.
+     - requirement at risk
+     - The datasheet's setup time is tlogic plus 2.5 ns at each corner, and the whole-macro
+       benches bring every input in at exactly that time.
+     - ``macro_rw.wlen_after_predecode_ns`` (row predecode_margin, 0.2 ns) and
+       ``macro_rw.setup_ns``.
+   * - E2
+     - A window gated by a sequencer output that moves in the high half would be cut short or
+       opened late, and WE or RD moving inside a window would turn a write driver on in a read.
+     - requirement missed
+     - A, D, WEN and CEN pass through latches transparent while CLK is low, and EN, WE and RD
+       settle in the low half. WLEN is NAND(CLK receiver, EN) and a taper, PREN is released
+       from the same gate in as many stages, ahead of the rows' decoder and drivers, and the write
+       drivers and the replica take WE and RD only through WLEN.
+     - ``macro_rw.clk_to_wlen_rise_ns`` and ``clk_to_wlen_fall_ns`` printed; rows
+       write_off_in_read and precharge_before_wordline; the sequencer testbench and its fault
+       ``latches_open_high``.
+   * - E3
+     - The latches open as CLK falls, while the boosted row is still closing: in the first run
+       the new address reached the predecoders 1.47 ns before the row was below 10% of VDD at tt.
+     - requirement missed
+     - Hold latches in ``sram_control`` pass the address, the write data, WE and RD only while
+       the precharge is on, which follows the replica row down.
+     - ``macro_rw.race_after_close_ns`` (row falling_race, 0.2 ns).
+   * - E4
+     - The restore must end within the low half. At ss_cold the plate came down only as the next
+       access began, through a 2 um pull-down, and the boost of back-to-back accesses fell to
+       262 mV.
+     - requirement missed
+     - PREN is asserted from the window gate and the replica row down. The plate's pull-down is
+       4 um in the drawn core.
+     - Rows restore_split (5 mV), restore_level (20 mV), restore_after_wordline, wl_boost and
+       core_boost.
+   * - E5
+     - Setup and hold were never exercised: every pin changed at the falling edge, 10 ns from
+       either edge.
+     - requirement at risk
+     - Every A, D, WEN and CEN pin moves to a decoy (another address, the inverse data, the other
+       operation, CEN the other way) 0.1 ns after each rising edge and to its real value at the
+       setup time. SLEEP and RSTN go to the state machine's flops and keep plain edges. Hold in
+       the simulation is the receivers' skew, and the datasheet's hold comes from the flow.
+     - macro_rw (bit_errors, unselected_wordline) and wake at every corner; the standby bench
+       with CLK and every pin running asleep (row sleep_inputs_held).
 
 Project rows
 ------------
@@ -291,8 +362,26 @@ Project rows
      - macro_rw.restore_after_wl_ns
      - at least 0 ns
    * - predecode_margin
-     - macro_rw.wlen_after_predecode_ns
+     - macro_rw.wlen_after_predecode_ns, inputs at the setup time
      - at least 0.2 ns
+   * - falling_race
+     - macro_rw.race_after_close_ns
+     - at least 0.2 ns
+   * - precharge_before_wordline
+     - macro_rw.pren_before_wordline_ns
+     - at least 0 ns
+   * - restore_split
+     - macro_rw.restore_split_mv
+     - at most 5 mV
+   * - restore_level
+     - macro_rw.restore_level_mv
+     - at most 20 mV
+   * - write_off_in_read
+     - macro_rw.read_write_enable_mv
+     - at most 100 mV
+   * - sleep_inputs_held
+     - standby.held_outputs_mv, at ff_hot and tt
+     - at most 50 mV
    * - weak_cell_read
      - column_read.wrong_reads, 30 samples at every corner
      - 0

@@ -245,6 +245,47 @@ Boost below the limit on the extracted core
    is about 1,600 um2 against the 560 um2 the schematic's well diodes assumed. The MIM capacitor
    was sized again on the extracted load.
 
+Edge-timed window
+-----------------
+
+These come from short whole-macro runs of eleven cycles (two writes, four reads, a write and a
+read back, idle cycles between) on the extracted core, made while the window moved to the clock
+edge.
+
+New address before the row had closed
+   With the sequencer's latches opening as CLK falls, the first run at tt moved the predecode
+   lines 1.47 ns before the closing row was below 10% of VDD. The latches pass the next address
+   0.7 ns after CLK falls at tt, while the boosted row takes 1.97 ns to fall through the word
+   driver (3.55 ns at ss_cold). Hold latches in ``sram_control`` now pass the address, the write
+   data, WE and RD only while the precharge is on, and the precharge comes back only once the
+   replica row is down. The race margin became 1.25 ns at tt, 0.78 ns at ff_hot and 2.40 ns at
+   ss_cold.
+
+Hold latches that did not flip
+   The first hold latches read 32 bits wrong at tt and selected the wrong rows at ss_cold. Each
+   latch's keeper (0.42/0.5 um) held its node against the two 1.68 um PMOS of the clocked
+   inverter, which rose to only 0.23 V in 2 ns at ss_cold. The keeper is now 0.42/2 um and the
+   clocked PMOS 2.52 um, and every later run read every bit.
+
+Boost below the limit with the window at the edge
+   At ss_cold the boost of back-to-back accesses fell to 262 mV. The plate is pulled down only
+   as the next access starts, and its 2 um pull-down had left it near 1 V at the next rising
+   edge, which before came 7 ns later in the access. The pull-down is now 4 um (drawn and
+   checked by DRC and LVS), which gives 367 mV at ss_cold. A 6 um pull-down gave 376 mV but
+   took VB 185 mV under VDDP, against 134 mV with 4 um. VB's undershoot is worse than the
+   107 mV of the last sign-off, and its row stays pending for the boost's own timing.
+
+Predecode margin with the setup time
+   A setup time of tlogic plus 1 ns left the predecode lines settling 0.65 ns after WLEN at
+   ss_cold and 0.15 ns before it at tt, because the hold latches add about 0.4 ns at tt. With
+   tlogic plus 2 ns the margin was 0.35 ns at ss_cold but 0.07 ns at sf_cold, whose tlogic is
+   0.9 ns shorter while its decode is about as slow. The setup time is now tlogic plus 2.5 ns.
+
+Standby taken while the pins moved
+   The first standby run with running pins gave 6.1 uA at ff_hot. Its still window ended at the
+   edge where the clock starts, and the pins take their first value a setup time before that
+   edge, inside the window. The still window now ends half a period earlier.
+
 Layout
 ------
 

@@ -5,9 +5,13 @@ FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 export DESIGN_NAME = sram_sequencer
 export PLATFORM    = sky130hd
 
-export VERILOG_FILES      = $(FLOW_DIR)/../rtl/sram_sequencer.sv
-export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
-export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/sram_sequencer.sv
+export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
+
+# frontend
+# SYNTH_HDL_FRONTEND stays unset, so Yosys reads the RTL itself. Through slang the latch resets
+# come out as logic on the latch gates, while read_verilog keeps them as the reset pins of dlrtp
+# and dlrtn.
 
 # library corners
 # The kit has no Liberty at 1.14 V or 1.26 V. These are its nearest slow and fast ones.
@@ -26,7 +30,7 @@ export PLACE_DENSITY    = 0.55
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
 # clock tree
-# The tree has about 40 sinks, and clkbuf_16 costs near 1 ns a stage at the slow corner.
+# The tree has about 30 sinks, and clkbuf_16 costs near 1 ns a stage at the slow corner.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
 
 # timing repair

@@ -374,7 +374,7 @@ device wlr_late_n n 1 0.15 {wlr_late wlr_low VSS}
 device start_nb n 12 0.15 {start_mid precharge_gate VSS}
 device start_na n 12 0.15 {start_b precharge_off start_mid}
 device keep_n n 0.42 1 {start_b BOOST VSS}
-device plate_n n 2 0.15 {BOOST start_b VSS}
+device plate_n n 4 0.15 {BOOST start_b VSS}
 device lift_on_c n 8 0.15 {lift_m2 start_b VSS}
 device lift_on_b n 8 0.15 {lift_m1 precharge_on lift_m2}
 device lift_on_a n 8 0.15 {lift_gate wlr_high lift_m1}

@@ -74,12 +74,13 @@ def worst_slacks(report_text):
     return slacks["max"], slacks["min"]
 
 
-def clock_to_output(report_text):
-    """Largest delay from the launching clock edge at the CLK pin to an output, in ns, with its
-    output. report.tcl prints the number of outputs first, and each must have its own path."""
-    counts = re.findall(r"(?m)^outputs (\d+)\s*$", report_text)
+def fall_to_output(report_text):
+    """Shortest delay from the launching clock edge at the CLK pin to a latched output, in ns, with
+    its output. report.tcl prints the number of latched outputs first, and each must have its own
+    path. The latches open at the falling edge, so that is the edge each path starts from."""
+    counts = re.findall(r"(?m)^latched outputs (\d+)\s*$", report_text)
     if len(counts) != 1:
-        raise ReportError("the report does not give the number of outputs")
+        raise ReportError("the report does not give the number of latched outputs")
     blocks = re.split(r"(?m)^Startpoint: ", report_text)[1:]
     delays = {}
     for block in blocks:
@@ -87,34 +88,33 @@ def clock_to_output(report_text):
         edge = re.search(rf"(?m)^\s*({NUMBER})\s+({NUMBER})\s+clock \S+ \((?:rise|fall) edge\)\s*$", block)
         arrival = re.search(rf"(?m)^\s*({NUMBER})\s+data arrival time\s*$", block)
         if not (endpoint and edge and arrival):
-            raise ReportError("a path to an output lacks its endpoint, launching edge or arrival time")
-        delays[endpoint[1]] = max(delays.get(endpoint[1], 0.0), float(arrival[1]) - float(edge[2]))
+            raise ReportError("a path to a latched output lacks its endpoint, launching edge or arrival time")
+        delay = float(arrival[1]) - float(edge[2])
+        delays[endpoint[1]] = min(delays.get(endpoint[1], delay), delay)
     if len(delays) != int(counts[0]):
-        raise ReportError(f"{len(delays)} outputs have a path, of {counts[0]}")
-    worst = max(delays, key=delays.get)
-    return delays[worst], worst
+        raise ReportError(f"{len(delays)} latched outputs have a path, of {counts[0]}")
+    best = min(delays, key=delays.get)
+    return delays[best], best
 
 
-def clock_period(sdc_text):
-    periods = re.findall(rf"(?m)^create_clock\b.*-period ({NUMBER})\b", sdc_text)
-    if len(periods) != 1:
-        raise ReportError(f"expected one create_clock with a period, found {len(periods)}")
-    return float(periods[0])
+def through_latches(report_text):
+    """Longest delay from a data input to a latched output with the latches open, in ns."""
+    values = re.findall(rf"(?m)^through latches ({NUMBER}) \S+ \S+\s*$", report_text)
+    if len(values) != 1:
+        raise ReportError(f"expected one 'through latches' line, found {len(values)}")
+    return float(values[0])
 
 
-def input_window(report_text, period):
+def pin_window(report_text):
     """Setup and hold of the data inputs at the sequencer's pins, in ns about the rising edge.
-
-    The inputs are constrained to change at the falling edge, half a period before the edge that
-    takes them, so an input may settle as late as that slack after the falling edge, and may
-    change as early as the hold slack after it."""
+    A negative hold lets the input change before the edge."""
     found = {}
-    for kind in ("max", "min"):
-        values = re.findall(rf"(?m)^input slack {kind} ({NUMBER}) \S+\s*$", report_text)
+    for kind in ("setup", "hold"):
+        values = re.findall(rf"(?m)^pin {kind} ({NUMBER}) \S+\s*$", report_text)
         if len(values) != 1:
-            raise ReportError(f"expected one 'input slack {kind}' line, found {len(values)}")
+            raise ReportError(f"expected one 'pin {kind}' line, found {len(values)}")
         found[kind] = float(values[0])
-    return period / 2 - found["max"], period / 2 - found["min"]
+    return found["setup"], found["hold"]
 
 
 def tlogic(corner, limits_text):
@@ -151,9 +151,9 @@ def figures(work, limits_text):
     attempt(["derate_pct"], lambda: derate_pct(read(work / RESULTS / "6_final.sdc")))
     for corner, macro_corner in CORNERS.items():
         report = work / f"timing_{corner}.rpt"
-        attempt([f"clock_to_output_{corner}_ns"], lambda: clock_to_output(read(report))[0])
-        attempt([f"input_setup_{corner}_ns", f"input_hold_{corner}_ns"],
-                lambda: input_window(read(report), clock_period(read(work / RESULTS / "6_final.sdc"))))
+        attempt([f"input_to_output_{corner}_ns"], lambda: through_latches(read(report)))
+        attempt([f"fall_to_output_{corner}_ns"], lambda: fall_to_output(read(report))[0])
+        attempt([f"input_setup_{corner}_ns", f"input_hold_{corner}_ns"], lambda: pin_window(read(report)))
         attempt([f"tlogic_{macro_corner}_ns"], lambda: tlogic(macro_corner, limits_text))
     return values, errors
 

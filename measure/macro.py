@@ -17,6 +17,10 @@ SAMPLE_BEFORE_EDGE = 1e-9
 STEP_SETTLE = 0.3e-9
 MISSING_NS = -PERIOD * 1e9
 PREDECODE = [f"xdut.xdec.predecode_{half}{line}" for half in ("low", "high") for line in range(4)]
+WRITE_DATA = [f"xdut.db{bit}" for bit in range(BITS)]
+INPUTS = ["cen", "wen", "a0", "a1", "a2", "a3", "d0"]
+WRITE_ENABLES = ["xdut.xwd0.enable", "xdut.xwd15.enable"]
+PRECHARGE_OFF = 0.4
 
 
 class MeasureError(Exception):
@@ -125,14 +129,14 @@ def restore_after_wordline(waves, edge, address, vdd):
 
 
 def predecode_margin(waves, edge, vdd):
-    """WLEN at half swing minus the last predecode line to settle (90% rising, 10% falling) in
-    the half cycle after the edge; None where no line moved."""
-    stop = edge + PERIOD / 2
+    """WLEN at half swing minus the last predecode line to settle (90% rising, 10% falling)
+    between the falling edge before and the one after; None where no line moved."""
+    start, stop = edge - PERIOD / 2, edge + PERIOD / 2
     opened = waves.cross("xdut.wlen", vdd / 2, edge, stop, rising=True)
     settled = []
     for name in PREDECODE:
         for level, rising in ((0.9 * vdd, True), (0.1 * vdd, False)):
-            found = waves.cross(name, level, edge, stop, rising=rising)
+            found = last_cross(waves, name, level, start, stop, rising)
             if found is not None:
                 settled.append(found)
     if not settled:
@@ -142,12 +146,94 @@ def predecode_margin(waves, edge, vdd):
     return opened - max(settled)
 
 
+def last_cross(waves, name, level, start, stop, rising):
+    found, latest = waves.cross(name, level, start, stop, rising=rising), None
+    while found is not None:
+        latest = found
+        found = waves.cross(name, level, found + 1e-12, stop, rising=rising)
+    return latest
+
+
+def departure(waves, name, vdd, start, stop):
+    """First time after start at which a logic line leaves its level (10% rising, 90% falling)."""
+    found = [waves.cross(name, level, start, stop, rising=rising) for level, rising in ((0.1 * vdd, True), (0.9 * vdd, False))]
+    found = [time for time in found if time is not None]
+    return min(found) if found else None
+
+
+def falling_edge(waves, edge, vdd):
+    falling = waves.cross("clk", vdd / 2, edge, edge + PERIOD, rising=False)
+    if falling is None:
+        raise MeasureError("CLK never fell after an access's edge")
+    return falling
+
+
+def race_after_close(waves, edge, address, vdd):
+    """First move of a predecode or write data line after the falling edge, minus the later of
+    WLEN and the accessed wordline falling through 10% of VDD. None where no line moved."""
+    falling = falling_edge(waves, edge, vdd)
+    stop = edge + PERIOD
+    moved = [departure(waves, name, vdd, falling, stop) for name in PREDECODE + WRITE_DATA]
+    moved = [time for time in moved if time is not None]
+    if not moved:
+        return None
+    closes = [waves.cross(name, 0.1 * vdd, falling, stop, rising=False) for name in ("xdut.wlen", f"xdut.wl{address}")]
+    if None in closes:
+        return -PERIOD
+    return min(moved) - max(closes)
+
+
+def precharge_before_wordline(waves, edge, vdd):
+    """First wordline through 10% of VDDP minus PREN through VDDP - 0.4 V, rising, at an edge."""
+    start, stop = edge - PERIOD / 4, edge + PERIOD / 2
+    rail = float(np.median(waves.window("xdut.vddp", start, stop)))
+    released = waves.cross("xdut.pren", rail - PRECHARGE_OFF, start, stop, rising=True)
+    opened = [waves.cross(f"xdut.wl{row}", 0.1 * rail, start, stop, rising=True) for row in range(WORDS)]
+    opened = [time for time in opened if time is not None]
+    if not opened:
+        return None
+    if released is None:
+        return -PERIOD
+    return min(opened) - released
+
+
+def restore_at_release(waves, edge, vdd):
+    """Largest |BL - BLB| and largest distance of a bitline from VDDP as PREN starts to rise
+    (10% of VDD) at an edge."""
+    start, stop = edge - PERIOD / 4, edge + PERIOD / 2
+    released = waves.cross("xdut.pren", 0.1 * vdd, start, stop, rising=True)
+    if released is None:
+        raise MeasureError("PREN was not released at an access's edge")
+    rail = waves.at("xdut.vddp", released)
+    high = [waves.at(f"xdut.bl{bit}", released) for bit in range(BITS)]
+    low = [waves.at(f"xdut.blb{bit}", released) for bit in range(BITS)]
+    split = max(abs(one - other) for one, other in zip(high, low))
+    level = max(abs(rail - value) for value in high + low)
+    return split, level
+
+
+def window_edges(waves, edge, vdd):
+    """CLK rising to WLEN rising and CLK falling to WLEN falling, at half swing."""
+    falling = falling_edge(waves, edge, vdd)
+    opened = waves.cross("xdut.wlen", vdd / 2, edge, falling, rising=True)
+    closed = waves.cross("xdut.wlen", vdd / 2, falling, edge + PERIOD, rising=False)
+    return (opened - edge if opened is not None else PERIOD), (closed - falling if closed is not None else PERIOD)
+
+
+def setup_before(waves, edge, vdd):
+    """Rising edge minus the last input pin through half the supply in the half period before."""
+    found = [last_cross(waves, name, vdd / 2, edge - PERIOD / 2, edge, rising) for name in INPUTS for rising in (True, False)]
+    found = [time for time in found if time is not None]
+    return edge - max(found) if found else None
+
+
 def read_write(waves, cycles, preset):
     edges = clock_edges(waves, len(cycles))
     vdd = supply(waves)
     figures = {"bit_errors": 0}
     access, boost, peak, unselected, sae_margin, step_margin, hold, split = [], [], [], [], [], [], [], []
     restore, margin, slowest = [], [], None
+    race, precharge, split_at_release, level_at_release, write_enable, opening, closing_delay, setup = ([] for _ in range(8))
 
     for index, address, expected in expected_reads(cycles, preset):
         edge = edges[index]
@@ -193,6 +279,21 @@ def read_write(waves, cycles, preset):
         moved = predecode_margin(waves, edges[index], vdd)
         if moved is not None:
             margin.append(moved)
+        raced = race_after_close(waves, edges[index], cycle.address, vdd)
+        if raced is not None:
+            race.append(raced)
+        precharge.append(precharge_before_wordline(waves, edges[index], vdd))
+        released = restore_at_release(waves, edges[index], vdd)
+        split_at_release.append(released[0])
+        level_at_release.append(released[1])
+        delays = window_edges(waves, edges[index], vdd)
+        opening.append(delays[0])
+        closing_delay.append(delays[1])
+        before = setup_before(waves, edges[index], vdd)
+        if before is not None:
+            setup.append(before)
+        if cycle.op == "read":
+            write_enable.append(max(waves.window(name, edges[index], edges[index] + PERIOD).max() for name in WRITE_ENABLES))
         unselected.append(max(waves.window(f"xdut.wl{row}", start, stop).max() for row in range(WORDS) if row != cycle.address))
 
     if not access or not boost:
@@ -211,6 +312,16 @@ def read_write(waves, cycles, preset):
     if not margin:
         raise MeasureError("no predecode line moved in any access")
     figures["wlen_after_predecode_ns"] = min(margin) * 1e9
+    if not race or not setup or not write_enable:
+        raise MeasureError("no line moved after a falling edge, no input before an edge, or no read")
+    figures["race_after_close_ns"] = min(race) * 1e9
+    figures["pren_before_wordline_ns"] = worst(precharge, 1e9, MISSING_NS)
+    figures["restore_split_mv"] = max(split_at_release) * 1e3
+    figures["restore_level_mv"] = max(level_at_release) * 1e3
+    figures["read_write_enable_mv"] = max(write_enable) * 1e3
+    figures["clk_to_wlen_rise_ns"] = max(opening) * 1e9
+    figures["clk_to_wlen_fall_ns"] = max(closing_delay) * 1e9
+    figures["setup_ns"] = min(setup) * 1e9
     figures.update(read_stages(waves, slowest[1], slowest[2], vdd))
     figures["stage_q_ns"] = slowest[0] * 1e9
     return figures

@@ -33,8 +33,8 @@ def block_figures(corner):
 
 
 def parameters(blocks, corner):
-    """The model's plusargs. The sequencer's clock-to-output is the corner's tlogic, the delay that
-    the co-simulated sequencer is given in the transistor runs."""
+    """The model's plusargs. The latches' input-to-output delay, which sets the model's setup time,
+    is the corner's tlogic, the delay that the co-simulated sequencer is given in the transistor runs."""
     names = ["t_receiver_ns", "t_control_ns", "t_row_ns", "t_sense_ns", "t_output_ns", "t_ramp_ns",
              "q_control_pc", "q_periphery_pc", "q_array_pc", "q_output_pc"]
     values = {name: blocks[name] for name in names}

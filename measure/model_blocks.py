@@ -7,17 +7,24 @@ from .schedule import BITS, checkerboard
 
 # times of the access deck, in ns
 # The run starts from preset nodes, so the asleep current is averaged only once the first 30 ns
-# of settling are over.
+# of settling are over. The wake follows the sequencer: header on at one rising edge, clamps off
+# at the next. A write of the word comes one cycle ahead of its read, so the read meets the boost
+# rail, the plate and the precharge as a previous access leaves them.
 ASLEEP_FROM = 30.0
 RELEASE_AT = 40.0
-AWAKE_AT = 50.0
-READ_AT = 60.0
+AWAKE_AT = 60.0
+WRITE_AT = 80.0
+READ_AT = 100.0
 WINDOW_NS = 10.0
+LATCHES_OPEN_AT = READ_AT - WINDOW_NS
 STOP_AT = READ_AT + 20.0
 
 ADDRESS_BEFORE = 10
 ADDRESS_READ = 5
 READ_WORD = checkerboard(ADDRESS_READ)
+
+# the clock deck
+CLOCK_AT = 60.0
 
 SUPPLIES = {"control": "vcontrol", "periphery": "vperiphery", "array": "varray", "output": "voutput"}
 NS = 1e-9
@@ -56,13 +63,24 @@ def access(waves, vdd):
 
         # header turn-on
         header_on = crossing(waves, "hdrn", vdd / 2, RELEASE_AT * NS, AWAKE_AT * NS, rising=False)
-        rail_up = crossing(waves, "vddp", 0.98 * vdd, header_on, read, rising=True)
+        rail_up = crossing(waves, "vddp", 0.98 * vdd, header_on, WRITE_AT * NS, rising=True)
         lines = [f"bl{bit}" for bit in range(BITS)] + [f"blb{bit}" for bit in range(BITS)]
-        restored = max(crossing(waves, line, 0.9 * vdd, header_on, read, rising=True) for line in lines)
+        restored = max(crossing(waves, line, 0.9 * vdd, header_on, WRITE_AT * NS, rising=True) for line in lines)
+
+        # window on the clock
+        latched = crossing(waves, "rdq", vdd / 2, LATCHES_OPEN_AT * NS, stop, rising=True)
+        issued = crossing(waves, "clki", vdd / 2, read - NS, stop, rising=True)
+        if latched >= issued:
+            raise BlockError(f"RD rose {(latched - issued) / NS:.2f} ns after the CLK edge that opens the window")
+        if waves.at("enq", issued) < vdd / 2:
+            raise BlockError("EN is low at the CLK edge that opens the window")
+        window = crossing(waves, "wlen", vdd / 2, issued, stop, rising=True)
+        released = crossing(waves, "clki", vdd / 2, issued, stop, rising=False)
+        closed = crossing(waves, "wlen", vdd / 2, window, stop, rising=False)
+        if closed < released:
+            raise BlockError(f"WLEN fell {(released - closed) / NS:.2f} ns before CLK, so the window did not follow the clock")
 
         # read stages
-        issued = crossing(waves, "wlenq", vdd / 2, read - NS, stop, rising=True)
-        window = crossing(waves, "wlen", vdd / 2, issued, stop, rising=True)
         wordline = crossing(waves, f"wl{ADDRESS_READ}", 0.9 * rail, window, stop, rising=True)
         sense = crossing(waves, "sae", rail / 2, wordline, stop, rising=True)
         outputs = []
@@ -95,10 +113,10 @@ def access(waves, vdd):
 def clock(waves, vdd):
     """The CLK receiver's delay, and the receivers' static current before the clock starts."""
     try:
-        read = READ_AT * NS
-        pin = crossing(waves, "clk", vdd / 2, read - NS, read + 10 * NS, rising=True)
-        inside = crossing(waves, "clki", vdd / 2, pin, read + 10 * NS, rising=True)
-        quiet = -float(np.mean(waves.window("i(vvdd)", read / 2, read - 2 * NS)))
+        start = CLOCK_AT * NS
+        pin = crossing(waves, "clk", vdd / 2, start - NS, start + 10 * NS, rising=True)
+        inside = crossing(waves, "clki", vdd / 2, pin, start + 10 * NS, rising=True)
+        quiet = -float(np.mean(waves.window("i(vvdd)", start / 2, start - 2 * NS)))
     except RawError as error:
         raise BlockError(str(error)) from None
     if quiet < 0:

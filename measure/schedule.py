@@ -6,6 +6,8 @@ PERIOD = 20e-9
 FIRST_EDGE = 10e-9
 EDGE = 100e-12
 RESET_END = 3e-9
+HOLD = EDGE
+DECODE_SETUP = 2.5e-9
 WORDS = 16
 BITS = 16
 MASK = (1 << BITS) - 1
@@ -23,6 +25,27 @@ class Cycle:
 
 def edge_time(index):
     return FIRST_EDGE + index * PERIOD
+
+
+def setup_seconds(tlogic_ns):
+    """Setup time of A, D, WEN and CEN at a corner: the latch's delay and the decode behind it."""
+    return tlogic_ns * 1e-9 + DECODE_SETUP
+
+
+def other_group(first, second):
+    """A two-bit value that differs from both, so its predecode line is a third one."""
+    return next(value for value in range(4) if value not in (first, second))
+
+
+def decoy(taken, upcoming):
+    """What the pins hold from just after one edge until the setup time of the next: another
+    address than either, the inverse data, the other operation and CEN the other way."""
+    low = other_group(taken.address & 3, upcoming.address & 3)
+    high = other_group(taken.address >> 2, upcoming.address >> 2)
+    return {"CEN": 1 if upcoming.op != "idle" else 0,
+            "WEN": 1 if upcoming.op == "write" else 0,
+            "address": high << 2 | low,
+            "data": inverse(upcoming.data)}
 
 
 def checkerboard(word):
@@ -90,9 +113,13 @@ def wake():
     return cycles, stored, {3: new_word3}
 
 
+STANDBY_QUIET = 6
+
+
 def standby():
-    """Asleep from reset with CLK held low; CLK runs later for the clocked figure."""
-    return [Cycle(sleep=1)] * 8
+    """Asleep from reset with CLK and the pins still, then CLK and every pin running."""
+    quiet = [Cycle(sleep=1)] * STANDBY_QUIET
+    return quiet + [Cycle("write", 5, 0x3C5A, sleep=1), Cycle("read", 10, sleep=1), Cycle("write", 9, 0xA5C3, sleep=1)]
 
 
 def wake_q_preset():

@@ -1,7 +1,8 @@
-// Control sequencer of sram16x16, on the always-on rail. An access taken at a rising edge opens the
-// wordline window WLEN for the high half of the clock and holds WE or RD until the next rising
-// edge. A small state machine on the free clock runs sleep entry (clamps and ISO, then the header
-// off) and the exit back to READY, and gates the clock of the access logic while asleep.
+// Control sequencer of sram16x16, on the always-on rail. Pass latches, transparent while CLK is low,
+// settle the address, data and enables of the next access during the low half and close at the
+// rising edge, so the analog control only has to gate its CLK receiver with EN to open the
+// wordline window for the high half. A small state machine on the clock runs sleep entry (clamps
+// and ISO, then the header off) and the exit back to READY, and the latches hold outside RUN.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -16,8 +17,7 @@ module sram_sequencer (
     input  wire        sleep,
     output logic [3:0]  a_q,
     output logic [15:0] d_q,
-    output logic       wlen,
-    output logic       pren,
+    output logic       en,
     output logic       we,
     output logic       rd,
     output logic       clamp,
@@ -68,56 +68,40 @@ module sram_sequencer (
         end
     end
 
-    // clock gate
-    // The access logic clocks in RUN and in ENTER, so the edge after the last access still
-    // clears WE and RD before the clock stops.
-    logic clock_enable;
-    logic enable_latched;
-    logic gated_clk;
+    // latch gates
+    // READY changes just after the rising edge, while CLK still holds every latch shut, and is
+    // settled long before the falling edge, so the gated latch enable cannot glitch.
+    logic clock_low;
+    logic pass_open;
 
-    assign clock_enable = (state == RUN) || (state == ENTER);
+    assign clock_low = !clk;
+    assign pass_open = clock_low && ready;
 
+    // address and data
     always_latch begin
-        if (!clk) enable_latched = clock_enable;
-    end
-
-    assign gated_clk = clk & enable_latched;
-
-    // access registers
-    logic take;
-    logic window_rise;
-    logic window_fall;
-
-    assign take = ready && !cen;
-
-    always_ff @(posedge gated_clk or negedge rstn) begin
         if (!rstn) begin
-            a_q         <= '0;
-            d_q         <= '0;
-            we          <= 1'b0;
-            rd          <= 1'b0;
-            window_rise <= 1'b0;
-        end else begin
-            we <= take && !wen;
-            rd <= take && wen;
-            if (take) begin
-                a_q         <= a;
-                d_q         <= d;
-                window_rise <= !window_rise;
-            end
+            a_q = '0;
+            d_q = '0;
+        end else if (pass_open) begin
+            a_q = a;
+            d_q = d;
         end
     end
 
-    always_ff @(negedge gated_clk or negedge rstn) begin
-        if (!rstn) window_fall <= 1'b0;
-        else       window_fall <= window_rise;
+    // access enables
+    // These latches open in every low half, so that EN, WE and RD fall after an access taken at
+    // the sleep edge. READY gates CEN and WEN on their way in instead.
+    always_latch begin
+        if (!rstn) begin
+            en = 1'b0;
+            we = 1'b0;
+            rd = 1'b0;
+        end else if (clock_low) begin
+            en = ready && !cen;
+            we = ready && !cen && !wen;
+            rd = ready && !cen && wen;
+        end
     end
-
-    // wordline window
-    // Only one of the two toggles moves at a time, so the XOR output is glitch-free. PREN is
-    // released for exactly the window, and being active low it carries the same level as WLEN.
-    assign wlen = window_rise ^ window_fall;
-    assign pren = window_rise ^ window_fall;
 
 endmodule
 

@@ -5,8 +5,20 @@
 
 module sram_sequencer_cosim (
     input  wire [24:0] in_bits,
-    output wire [27:0] out_bits
+    output wire [26:0] out_bits
 );
+
+    // The outputs are gathered through wires of their own. Wired straight to slices of out_bits,
+    // the latches are lost in Verilator's inlining and lint reports their blocks as NOLATCH.
+    wire [3:0]  a_q;
+    wire [15:0] d_q;
+    wire        en;
+    wire        we;
+    wire        rd;
+    wire        clamp;
+    wire        iso;
+    wire        hdrn;
+    wire        ready;
 
     sram_sequencer sequencer (
         .clk   (in_bits[0]),
@@ -16,17 +28,18 @@ module sram_sequencer_cosim (
         .d     (in_bits[22:7]),
         .sleep (in_bits[23]),
         .rstn  (in_bits[24]),
-        .a_q   (out_bits[3:0]),
-        .d_q   (out_bits[19:4]),
-        .wlen  (out_bits[20]),
-        .pren  (out_bits[21]),
-        .we    (out_bits[22]),
-        .rd    (out_bits[23]),
-        .clamp (out_bits[24]),
-        .iso   (out_bits[25]),
-        .hdrn  (out_bits[26]),
-        .ready (out_bits[27])
+        .a_q   (a_q),
+        .d_q   (d_q),
+        .en    (en),
+        .we    (we),
+        .rd    (rd),
+        .clamp (clamp),
+        .iso   (iso),
+        .hdrn  (hdrn),
+        .ready (ready)
     );
+
+    assign out_bits = {ready, hdrn, iso, clamp, rd, we, en, d_q, a_q};
 
 endmodule
 

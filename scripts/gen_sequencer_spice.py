@@ -13,7 +13,7 @@ SUBCKT = "sram_sequencer_gates"
 # same order as the co-simulated sram_sequencer, so that either can be instantiated alike
 PORTS = ["CLK", "CEN", "WEN", *[f"A{bit}" for bit in range(4)], *[f"D{bit}" for bit in range(16)], "SLEEP", "RSTN",
          *[f"AQ{bit}" for bit in range(4)], *[f"DQ{bit}" for bit in range(16)],
-         "WLEN", "PREN", "WE", "RD", "CLAMP", "ISO", "HDRN", "READY", "VDD", "VSS"]
+         "EN", "WE", "RD", "CLAMP", "ISO", "HDRN", "READY", "VDD", "VSS"]
 
 SUPPLY_PINS = ("VPWR", "VGND", "VPB", "VNB")
 NAME = r"\\\S+|[A-Za-z_][\w$]*"

@@ -25,7 +25,7 @@ def netlist():
     pins = ["CLK", "CEN", "WEN", *address, *data, "SLEEP", "RSTN"]
     ports = pins + out + ["READY", "VDD", "VSS"]
     to_logic = ["CLKI", "CENI", "WENI", *bus("AI", 4), *bus("DI", COLUMNS), "SLEEPI", "RSTNI"]
-    from_logic = bus("AQ", 4) + bus("DQ", COLUMNS) + ["WLENQ", "PRENQ", "WEQ", "RDQ", "CLAMPQ", "ISOQ", "HDRNQ"]
+    from_logic = bus("AQ", 4) + bus("DQ", COLUMNS) + ["ENQ", "WEQ", "RDQ", "CLAMPQ", "ISOQ", "HDRNQ"]
     to_blocks = bus("AB", 4) + bus("ABN", 4) + bus("DB", COLUMNS) + ["WLEN", "PREN", "WE", "RD", "CLAMP", "ISO", "HDRN"]
     bitlines, bitlines_bar, wordlines, selects = bus("BL", COLUMNS), bus("BLB", COLUMNS), bus("WL", ROWS), bus("SELN", ROWS)
 
@@ -33,7 +33,7 @@ def netlist():
     lines.append("* pins, logic and control buffers")
     lines += instance("xio", pins + to_logic + ["READYQ", "READY", "VDD", "VSS"], "sram_io")
     lines += instance("xseq", to_logic + from_logic + ["READYQ", "VDD", "VSS"], "sram_sequencer")
-    lines += instance("xctl", from_logic + to_blocks + ["WLR", "VDD", "VSS"], "sram_control")
+    lines += instance("xctl", from_logic + ["CLKI"] + to_blocks + ["WLR", "VDD", "VSS"], "sram_control")
     lines.append("* periphery rail")
     lines.append("xhdr HDRN VDD VDDP VSS sram_header")
     lines.append("* rows")

@@ -3,6 +3,7 @@
 
 python3 scripts/plot_datasheet.py wordline MODEL_RUN_FOLDER RUN_NAME OUT.png
 python3 scripts/plot_datasheet.py corners SPEC_FOLDER STANDBY_SPEC_FOLDER... RUN_NAME OUT.png
+python3 scripts/plot_datasheet.py timing MACRO_RW_FOLDER RUN_NAME OUT.png
 """
 
 import csv
@@ -47,6 +48,37 @@ def wordline(folder, run, target):
     figure.savefig(target, dpi=80)
 
 
+TIMING_TRACES = [("clk", "CLK"), ("cen", "CEN"), ("wen", "WEN"), ("a0", "A0"), ("xdut.enq", "EN (latched)"),
+                 ("xdut.wlen", "WLEN"), ("xdut.pren", "PREN"), ("xdut.sae", "SAE")]
+
+
+def timing(folder, run, target):
+    """A write and a read of the same word from macro_rw, with the pins' decoy values between edges."""
+    cycles = schedule.read_write()
+    write = next(index for index, cycle in enumerate(cycles) if cycle.op == "write" and cycle.address == 5)
+    read_back = next(index for index, cycle in enumerate(cycles) if cycle.op == "read" and cycle.address == 5)
+    waves = read(Path(folder) / "macro_rw.raw")
+    figure, columns = plt.subplots(1, 2, figsize=(9, 6.5), sharey=True)
+    for axes, index, title in ((columns[0], write, "write of word 5"), (columns[1], read_back, "read of word 5")):
+        edge = schedule.edge_time(index)
+        inside = (waves.time >= edge - 6e-9) & (waves.time <= edge + 16e-9)
+        time = (waves.time[inside] - edge) * 1e9
+        traces = TIMING_TRACES + [("xdut.wl5", "WL5"), ("xdut.bl0", "BL0"), ("xdut.blb0", "BLB0"), ("q0", "Q0")]
+        for offset, (name, label) in enumerate(reversed(traces)):
+            axes.plot(time, waves[name][inside] / 1.2 * 0.8 + 1.0 * offset, color="tab:blue" if offset % 2 else "tab:green", linewidth=1)
+            axes.text(time[0] - 0.3, offset + 0.3, label, ha="right", fontsize=7)
+        axes.axvline(0, color="grey", linestyle=":")
+        axes.axvline(10, color="grey", linestyle=":")
+        axes.set_xlabel("ns after CLK rising")
+        axes.set_title(title, fontsize=9)
+        axes.set_yticks([])
+        axes.grid(alpha=0.2, axis="x")
+    figure.suptitle(f"Timing, {run}", fontsize=9)
+    figure.tight_layout()
+    figure.subplots_adjust(left=0.12)
+    figure.savefig(target, dpi=80)
+
+
 def rows(folder):
     with open(Path(folder) / "values.csv", newline="") as table:
         return list(csv.DictReader(table))
@@ -88,6 +120,8 @@ def corners(spec_folder, standby_folders, run, target):
 if __name__ == "__main__":
     if len(sys.argv) >= 5 and sys.argv[1] == "wordline":
         wordline(*sys.argv[2:5])
+    elif len(sys.argv) == 5 and sys.argv[1] == "timing":
+        timing(*sys.argv[2:5])
     elif len(sys.argv) >= 5 and sys.argv[1] == "corners":
         corners(sys.argv[2], sys.argv[3:-2], sys.argv[-2], sys.argv[-1])
     else:

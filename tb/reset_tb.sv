@@ -15,8 +15,7 @@ module reset_tb;
 
     wire [3:0]  a_q;
     wire [15:0] d_q;
-    wire        wlen;
-    wire        pren;
+    wire        en;
     wire        we;
     wire        rd;
     wire        clamp;
@@ -34,8 +33,7 @@ module reset_tb;
         .sleep (sleep),
         .a_q   (a_q),
         .d_q   (d_q),
-        .wlen  (wlen),
-        .pren  (pren),
+        .en    (en),
         .we    (we),
         .rd    (rd),
         .clamp (clamp),
@@ -73,8 +71,7 @@ module reset_tb;
         unknown_outputs = 0;
         count("a_q", {12'd0, a_q});
         count("d_q", d_q);
-        count("wlen", {15'd0, wlen});
-        count("pren", {15'd0, pren});
+        count("en", {15'd0, en});
         count("we", {15'd0, we});
         count("rd", {15'd0, rd});
         count("clamp", {15'd0, clamp});

@@ -1,8 +1,8 @@
 // Self-checking testbench of the sram16x16 model, with the sequencer RTL inside. The steps drive
-// the pins through the sequences of the datasheet, and a reference (a copy of the array and of the
-// sleep sequence, stepped at every rising edge from the pins as driven) predicts READY, the clamps,
-// the header and Q. Every falling edge compares them, and any change of Q or READY that the
-// reference does not expect is counted too.
+// the pins through the sequences of the datasheet, with decoy values on A, D, WEN and CEN after
+// every rising edge. A reference (a copy of the array and of the sleep sequence, stepped at every
+// rising edge from the pins as driven) predicts READY, the clamps, the header, Q and the
+// sequencer's latched outputs, and any change that the reference does not expect is counted too.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -12,6 +12,7 @@ module sequencer_tb;
     localparam real PERIOD = 20.0;
     localparam real FIRST_EDGE = 10.0;
     localparam real HOLD = 1.0;
+    localparam real SETUP = 4.0;
     localparam real CLOCK_STOP = 2000.0;
     localparam real TIMEOUT = 100000.0;
 
@@ -70,6 +71,12 @@ module sequencer_tb;
             fail($sformatf("%s is %b, expected %b", name, value, expected));
     endtask
 
+    task automatic check_word(input string name, input logic [15:0] value, input logic [15:0] expected);
+        checks = checks + 1;
+        if (value !== expected)
+            fail($sformatf("%s is %h, expected %h", name, value, expected));
+    endtask
+
     // reference
     typedef enum {AWAKE, ENTERING, CLAMPED, ASLEEP, WAKING} phase_t;
 
@@ -81,9 +88,24 @@ module sequencer_tb;
     real         edge_time;
     real         reset_time;
 
+    // latched outputs as they must stand through the high half
+    logic        edge_checked;
+    logic        taken;
+    logic        taken_write;
+    logic [3:0]  held_a;
+    logic [15:0] held_d;
+
     always @(posedge clk) begin
         edge_time = $realtime;
+        edge_checked = rstn === 1'b1;
         if (rstn === 1'b1) begin
+            taken = phase == AWAKE && !cen;
+            taken_write = taken && !wen;
+            if (phase == AWAKE) begin
+                held_a = a;
+                held_d = d;
+            end
+
             if (phase == AWAKE && !cen) begin
                 if (!wen) begin
                     reference[a] = d;
@@ -107,6 +129,8 @@ module sequencer_tb;
     always @(negedge rstn) begin
         reset_time = $realtime;
         phase = ASLEEP;
+        held_a = '0;
+        held_d = '0;
     end
 
     // checks at every falling edge
@@ -128,6 +152,46 @@ module sequencer_tb;
         read_in_flight = 1'b0;
     end
 
+    // latches in the high half
+    // Checked after the decoys, just before the falling edge opens the latches again.
+    always @(posedge clk) begin
+        #(PERIOD / 2 - HOLD);
+        if (edge_checked && rstn === 1'b1) begin
+            check_bit("EN", dut.en, taken);
+            check_bit("WE", dut.we, taken_write);
+            check_bit("RD", dut.rd, taken && !taken_write);
+            check_word("latched A", {12'd0, dut.a_q}, {12'd0, held_a});
+            check_word("latched D", dut.d_q, held_d);
+        end
+    end
+
+    // latches in the low half
+    // Awake, they follow the pins, first the decoys and then the values of the next access.
+    // Otherwise they hold what the last edge in RUN took, and EN, WE and RD are low.
+    task automatic check_latches;
+        if (rstn !== 1'b1) return;
+        if (phase == AWAKE) begin
+            check_bit("EN", dut.en, !cen);
+            check_bit("WE", dut.we, !cen && !wen);
+            check_bit("RD", dut.rd, !cen && wen);
+            check_word("latched A", {12'd0, dut.a_q}, {12'd0, a});
+            check_word("latched D", dut.d_q, d);
+        end else begin
+            check_bit("EN", dut.en, 1'b0);
+            check_bit("WE", dut.we, 1'b0);
+            check_bit("RD", dut.rd, 1'b0);
+            check_word("latched A", {12'd0, dut.a_q}, {12'd0, held_a});
+            check_word("latched D", dut.d_q, held_d);
+        end
+    endtask
+
+    always @(negedge clk) begin
+        #(HOLD);
+        check_latches();
+        #(PERIOD / 2 - HOLD - SETUP / 2);
+        check_latches();
+    end
+
     // unexpected changes
     always @(q)
         if ($realtime > 0.0 && !read_in_flight)
@@ -137,18 +201,46 @@ module sequencer_tb;
         if ($realtime > 0.0 && $realtime != edge_time && $realtime != reset_time)
             fail($sformatf("READY moved to %b away from a rising edge", ready));
 
+    always @(dut.a_q or dut.d_q)
+        if (rstn === 1'b1) begin
+            if (clk !== 1'b0)
+                fail("latched A or D moved while CLK is high");
+            else if (phase != AWAKE)
+                fail("latched A or D moved while the macro is not awake");
+        end
+
+    always @(dut.en or dut.we or dut.rd)
+        if (rstn === 1'b1) begin
+            if (clk !== 1'b0)
+                fail("EN, WE or RD moved while CLK is high");
+            else if (phase != AWAKE && (dut.en || dut.we || dut.rd))
+                fail("EN, WE or RD rose while the macro is not awake");
+        end
+
     // stimulus
-    // Inputs normally change at the falling edge. With late set they change HOLD after the rising
-    // edge instead, so the values of the edge before are still on the pins as it is taken.
-    logic   late;
+    // Every access is set up SETUP before the rising edge that takes it. HOLD after each rising
+    // edge, decoys replace A, D, WEN and CEN, so the latches see other values through most of the
+    // low half, as in the transistor benches.
     logic   pending;
     integer seed;
 
+    task automatic scramble;
+        cen = $random(seed);
+        wen = $random(seed);
+        a   = $random(seed);
+        d   = $random(seed);
+    endtask
+
+    always @(posedge clk) begin
+        #(HOLD);
+        scramble();
+    end
+
     task automatic present(input logic enable_n, input logic write_n, input logic [3:0] address,
                            input logic [15:0] data, input logic sleep_request);
-        if (pending || late) @(posedge clk);
-        if (late) #(HOLD);
-        else @(negedge clk);
+        if (pending) @(posedge clk);
+        @(negedge clk);
+        #(PERIOD / 2 - SETUP);
         cen     = enable_n;
         wen     = write_n;
         a       = address;
@@ -198,7 +290,6 @@ module sequencer_tb;
         a = '0;
         d = '0;
         sleep = 1'b0;
-        late = 1'b0;
         pending = 1'b0;
         seed = 1;
         phase = ASLEEP;
@@ -207,6 +298,11 @@ module sequencer_tb;
         read_in_flight = 1'b0;
         edge_time = -1.0;
         reset_time = 0.0;
+        edge_checked = 1'b0;
+        taken = 1'b0;
+        taken_write = 1'b0;
+        held_a = '0;
+        held_d = '0;
         failures = 0;
         checks = 0;
 
@@ -283,7 +379,10 @@ module sequencer_tb;
         present(1'b1, 1'b1, 4'd0, 16'h0000, 1'b1);
         repeat (40) stray(1'b1);
         clock_held = 1'b1;
-        #(CLOCK_STOP);
+        repeat (8) begin
+            #(CLOCK_STOP / 8);
+            scramble();
+        end
         clock_held = 1'b0;
         repeat (10) stray(1'b1);
         repeat (2) stray(1'b0);
@@ -305,8 +404,7 @@ module sequencer_tb;
         stray(1'b0);
         read_all();
 
-        step = "inputs changing after the edge";
-        late = 1'b1;
+        step = "random data";
         for (int word = 0; word < 16; word++) write(word, $random(seed));
         read_all();
         for (int word = 0; word < 16; word += 2) begin
@@ -319,7 +417,6 @@ module sequencer_tb;
         present(1'b0, 1'b0, 4'd1, 16'h3CC3, 1'b1);
         stray(1'b0);
         read(4'd1);
-        late = 1'b0;
 
         step = "final read";
         read_all();

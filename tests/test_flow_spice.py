@@ -16,7 +16,7 @@ def netlist(extra=""):
     ports = " ".join(f"input {name};" if name not in ("VDD", "VSS") else f"inout {name};"
                      for name in ("clk", "cen", "wen", "sleep", "rstn", "VDD", "VSS"))
     buses = "input [3:0] a; input [15:0] d; output [3:0] a_q; output [15:0] d_q;"
-    outputs = " ".join(f"output {name};" for name in ("wlen", "pren", "we", "rd", "clamp", "iso", "hdrn", "ready"))
+    outputs = " ".join(f"output {name};" for name in ("en", "we", "rd", "clamp", "iso", "hdrn", "ready"))
     return f"""module sram_sequencer (clk);
  {ports} {buses} {outputs}
  wire \\state[4] ;

@@ -20,7 +20,7 @@ class Builder:
             self.waves["clk"][(self.time >= edge) & (self.time < edge + PERIOD / 2)] = VDD
         names = [f"q{bit}" for bit in range(BITS)] + [f"xdut.wl{row}" for row in range(WORDS)]
         names += ["xdut.sae", "xdut.step", "xdut.wlen", "xdut.boost", "xdut.wlr", "xdut.pren", "sleep"]
-        names += macro.PREDECODE
+        names += macro.PREDECODE + macro.WRITE_DATA + macro.INPUTS + macro.WRITE_ENABLES
         for name in names:
             self.waves[name] = np.zeros_like(self.time)
         for name in ["xdut.vddp", "xdut.vb"] + [f"xdut.bl{bit}" for bit in range(BITS)] + [f"xdut.blb{bit}" for bit in range(BITS)]:
@@ -34,14 +34,18 @@ class Builder:
             self.level(f"q{bit}", start, self.time[-1] + 1, VDD if word >> bit & 1 else 0)
 
     def access(self, index, address, expected=None, access_ns=5.0, boost=0.5, split=0.15, step=True,
-               plate_ns=3.0, sae_ns=3.5, step_ns=4.0, vb_dip=0.05, restore_ns=12.0, predecode_ns=0.8):
+               plate_ns=3.0, sae_ns=3.5, step_ns=4.0, vb_dip=0.05, restore_ns=12.0, predecode_ns=0.8,
+               predecode_off_ns=11.2, pren_ns=0.5, setup_ns=2.0, droop=0.0, write_enable=0.0, wlen_off_ns=10.7):
         edge = schedule.edge_time(index)
         at = lambda ns: edge + ns * 1e-9  # noqa: E731
         wl = f"xdut.wl{address}"
-        self.level("xdut.wlen", at(1.5), at(10.7), VDD)
-        self.level("xdut.pren", at(0.5), at(restore_ns), VDD)
-        self.level(f"xdut.xdec.predecode_low{address % 4}", at(predecode_ns), at(10.9), VDD)
-        self.level(f"xdut.xdec.predecode_high{address // 4}", at(predecode_ns), at(10.9), VDD)
+        self.level("xdut.wlen", at(1.5), at(wlen_off_ns), VDD)
+        self.level("xdut.pren", at(pren_ns), at(restore_ns), VDD)
+        self.level(f"xdut.xdec.predecode_low{address % 4}", at(predecode_ns), at(predecode_off_ns), VDD)
+        self.level(f"xdut.xdec.predecode_high{address // 4}", at(predecode_ns), at(predecode_off_ns), VDD)
+        self.level("a0", at(-setup_ns), at(0.1), VDD)
+        self.level("xdut.bl0", at(-1.0), at(1.9), VDD - droop)
+        self.level("xdut.xwd0.enable", at(1.5), at(10.7), write_enable)
         self.level(wl, at(2.0), at(10.8), VDD)
         self.level(wl, at(plate_ns), at(step_ns if step else 10.8), VDD + boost)
         self.level("xdut.wlr", at(2.0), at(10.8), VDD)
@@ -92,6 +96,69 @@ def test_known_read_figures():
     assert figures["unselected_wl_max_mv"] == pytest.approx(0, abs=1)
     assert figures["restore_after_wl_ns"] == pytest.approx(1.2, abs=0.02)
     assert figures["wlen_after_predecode_ns"] == pytest.approx(0.7, abs=0.02)
+    assert figures["race_after_close_ns"] == pytest.approx(0.4, abs=0.02)
+    assert figures["pren_before_wordline_ns"] == pytest.approx(1.5, abs=0.02)
+    assert figures["restore_split_mv"] == pytest.approx(0, abs=0.1)
+    assert figures["restore_level_mv"] == pytest.approx(0, abs=0.1)
+    assert figures["read_write_enable_mv"] == pytest.approx(0, abs=0.1)
+    assert figures["clk_to_wlen_rise_ns"] == pytest.approx(1.5, abs=0.02)
+    assert figures["clk_to_wlen_fall_ns"] == pytest.approx(0.7, abs=0.02)
+    assert figures["setup_ns"] == pytest.approx(2.0, abs=0.02)
+
+
+@pytest.mark.parametrize("order", [(11.2, 10.5), (10.5, 11.2)])
+def test_address_moving_before_the_row_closes(order):
+    builder, cycles, preset = two_reads({"predecode_off_ns": order[0]}, {"predecode_off_ns": order[1]})
+    assert macro.read_write(builder.raw(), cycles, preset)["race_after_close_ns"] == pytest.approx(-0.3, abs=0.02)
+
+
+@pytest.mark.parametrize("order", [(10.7, 12.0), (12.0, 10.7)])
+def test_window_closing_late(order):
+    builder, cycles, preset = two_reads({"wlen_off_ns": order[0], "predecode_off_ns": 12.5},
+                                        {"wlen_off_ns": order[1], "predecode_off_ns": 12.5})
+    figures = macro.read_write(builder.raw(), cycles, preset)
+    assert figures["clk_to_wlen_fall_ns"] == pytest.approx(2.0, abs=0.02)
+    assert figures["race_after_close_ns"] == pytest.approx(0.5, abs=0.02)
+
+
+@pytest.mark.parametrize("order", [(0.5, 2.4), (2.4, 0.5)])
+def test_precharge_still_on_as_the_row_opens(order):
+    builder, cycles, preset = two_reads({"pren_ns": order[0]}, {"pren_ns": order[1]})
+    assert macro.read_write(builder.raw(), cycles, preset)["pren_before_wordline_ns"] == pytest.approx(-0.4, abs=0.02)
+
+
+@pytest.mark.parametrize("order", [(2.0, 0.9), (0.9, 2.0)])
+def test_shortest_setup_is_taken(order):
+    builder, cycles, preset = two_reads({"setup_ns": order[0]}, {"setup_ns": order[1]})
+    assert macro.read_write(builder.raw(), cycles, preset)["setup_ns"] == pytest.approx(0.9, abs=0.02)
+
+
+@pytest.mark.parametrize("order", [(0.0, 0.03), (0.03, 0.0)])
+def test_bitline_not_restored_at_release(order):
+    builder, cycles, preset = two_reads({"droop": order[0]}, {"droop": order[1]})
+    figures = macro.read_write(builder.raw(), cycles, preset)
+    assert figures["restore_split_mv"] == pytest.approx(30, abs=0.5)
+    assert figures["restore_level_mv"] == pytest.approx(30, abs=0.5)
+
+
+@pytest.mark.parametrize("order", [(0.0, 0.6), (0.6, 0.0)])
+def test_write_driver_on_in_a_read(order):
+    builder, cycles, preset = two_reads({"write_enable": order[0]}, {"write_enable": order[1]})
+    assert macro.read_write(builder.raw(), cycles, preset)["read_write_enable_mv"] == pytest.approx(600, abs=1)
+
+
+def test_precharge_never_released_fails():
+    builder, cycles, preset = two_reads({}, {"pren_ns": 30.0, "restore_ns": 31.0})
+    with pytest.raises(macro.MeasureError):
+        macro.read_write(builder.raw(), cycles, preset)
+
+
+def test_no_line_moving_after_the_window_fails():
+    builder, cycles, preset = two_reads({"predecode_off_ns": 40.0}, {"predecode_off_ns": 40.0})
+    for name in macro.PREDECODE:
+        builder.waves[name][:] = VDD
+    with pytest.raises(macro.MeasureError):
+        macro.read_write(builder.raw(), cycles, preset)
 
 
 def test_stages_of_the_slowest_read():

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -134,3 +135,25 @@ def test_checked_in_deck_is_current(name, make):
     import gen_model_benches
     typed = "\n".join(getattr(gen_model_benches, make)()) + "\n"
     assert (ROOT / "benches" / f"{name}.sp").read_text() == typed
+
+
+def test_step_held_patch_applies_to_the_top(tmp_path):
+    top = reference.step_held_top(tmp_path).read_text()
+    assert "xrep PREN WLEN RD BOOST WLR SELR SAE STEP_OPEN VDDP VSS sram_replica" in top
+    assert "rstep_held STEP VSS 1" in top
+
+
+def test_step_held_patch_that_does_not_apply_fails(tmp_path, monkeypatch):
+    patch = tmp_path / "stale.patch"
+    patch.write_text(reference.STEP_HELD_PATCH.read_text().replace("xrep PREN WLEN RD", "xrep PREN WLENQ RD"))
+    monkeypatch.setattr(reference, "STEP_HELD_PATCH", patch)
+    with pytest.raises(reference.SimulationError, match="does not apply"):
+        reference.step_held_top(tmp_path / "run")
+
+
+def test_reference_deck_matches_the_top():
+    deck = (ROOT / "benches" / "model_read.sp").read_text()
+    top = (ROOT / "circuits" / "sram16x16.sp").read_text()
+    ports = re.search(r"(?m)^\.subckt sram16x16 (.*)$", top)[1].split()
+    line = next(line for line in deck.splitlines() if line.startswith("xdut "))
+    assert len(line.split()) - 2 == len(ports)

@@ -13,9 +13,11 @@ SystemVerilog that runs inside ngspice through d_cosim and Verilator.
                  |                                                       ^
          +-------v--------+     +----------------+     +----------------+---+
          | sram_io        |---->| sram_sequencer |---->| sram_control       |
-         | pin receivers  |     | (d_cosim)      |     | buffers, dummy     |
-         +----------------+     +----------------+     | predecode path     |
-                                                       +--+----+-------+----+
+         | pin receivers  |     | (d_cosim),     |     | window gate, hold  |
+         |                |     | pass latches   |     | latches, buffers   |
+         +-------+--------+     +----------------+  +->|                    |
+                 |  CLK                             |  +--+----+-------+----+
+                 +----------------------------------+     |    |       |
                          A, AN, WLEN                      |    |       | PREN, WE, D, RD, ISO
           +------------------+   SELN[15:0]   +-----------v-+  |       |
           | sram_row_decoder |--------------->| sram_wordline |  |       |
