@@ -22,10 +22,10 @@ Pins
      - function
    * - CLK
      - in
-     - clock, 50 MHz; the rising edge samples every input and starts an access
+     - clock, 50 MHz; the rising edge opens the wordline window and the falling edge closes it
    * - CEN
      - in
-     - access enable, active low
+     - access enable, active low, set up before the rising edge
    * - WEN
      - in
      - write enable, active low, sampled with CEN
@@ -63,8 +63,13 @@ time after the edge, and Q then holds it until the next read. Writes, idle cycle
 sleep leave Q unchanged. A read of a word just written returns the new data, so a write followed
 by a read of the same address needs no wait cycle.
 
-The wordline is open for the high half of the clock. Its window is closed and the bitlines are
-restored in the low half, so the clock must keep a high time of at least 10 ns at 50 MHz.
+The wordline window is the high half of the clock. The rising edge of CLK opens it and the
+falling edge closes it, through a gate on the CLK receiver that the sequencer enables during the
+low half before. A, D, WEN and CEN pass through latches that are transparent while CLK is low
+and close at the rising edge, so the address is already decoded and the write data wait at the
+columns when the window opens. In the low half the row closes, the precharge comes back and the
+bitlines are restored, and only then do the next access's address and data pass the hold
+latches of the control block. Both halves of the clock must stay 10 ns long at 50 MHz.
 
 Sleep and wake
 --------------
@@ -97,26 +102,65 @@ For example, with SLEEP low at the falling edge before edge n:
 Timing
 ------
 
-The clock runs at 50 MHz (20 ns). Inputs are sampled at the rising edge. Setup and hold come
-from the timing report of the sequencer's flow (routed on sky130_fd_sc_hd, 5% derate), at its
-two library corners, with the pin receiver's delay from the model bench added to each. The
-library corners nearest the specification's supplies are ss_n40C_1v28 and ff_n40C_1v56, so the
-receiver is taken at ss_cold and ff_hot beside them. The long hold at the slow corner is the
-sequencer's clock tree (4.6 ns). The whole-macro benches change every input at the falling edge
-of CLK, 10 ns from either edge, so they meet both.
+The clock runs at 50 MHz (20 ns). The setup time is the one that the whole-macro benches give
+every input. Each of A, D, WEN and CEN moves to a decoy 0.1 ns after every rising edge (another
+address, the inverse data, the other operation, CEN the other way) and to its real value one
+setup time before the next rising edge. At that setup time every access of the checkerboard run
+reads and writes without error at every corner, and the last predecode line settles at least
+0.2 ns before WLEN reaches the row decoder. The setup time is the co-simulated sequencer's latch
+delay (tlogic) plus 2.5 ns for the hold latches and the decode. SLEEP goes to the flops of the
+sleep state machine and changes at the falling edge in the benches.
 
 .. list-table::
    :header-rows: 1
 
    * - parameter
-     - slow (ss_n40C_1v28, receiver at ss_cold)
-     - fast (ff_n40C_1v56, receiver at ff_hot)
-   * - setup of A, D, WEN, CEN, SLEEP before CLK rising (ns)
-     - 5.01 (4.70 + 0.31)
-     - 0.48 (0.36 + 0.12)
-   * - hold of A, D, WEN, CEN, SLEEP after CLK rising (ns)
-     - 3.07 (2.76 + 0.31)
-     - 0.65 (0.53 + 0.12)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - setup of A, D, WEN, CEN before CLK rising (ns)
+     - 3.2
+     - 5.0
+     - 2.9
+     - 4.1
+     - 3.1
+   * - last predecode line to WLEN at that setup (ns)
+     - 1.63
+     - 0.86
+     - 1.93
+     - 0.56
+     - 1.77
+   * - CLK rising to WLEN rising (ns)
+     - 0.73
+     - 1.32
+     - 0.48
+     - 1.16
+     - 0.60
+   * - CLK falling to WLEN falling (ns)
+     - 0.78
+     - 1.39
+     - 0.53
+     - 1.26
+     - 0.63
+   * - closed row to the next address or data (ns)
+     - 1.26
+     - 2.41
+     - 0.77
+     - 2.21
+     - 1.00
+
+Hold comes from the timing report of the routed sequencer (sky130_fd_sc_hd, 5% derate): the pins
+must hold for 2.97 ns after CLK rising at ss_n40C_1v28 and 0.54 ns at ff_n40C_1v56. Most of it is
+the clock tree to the latch gates. The benches' decoys 0.1 ns after the edge exercise only the
+skew between the receivers.
+
+In the transistor runs the sequencer's latches have the corner's tlogic as their delay (2.5 ns
+at ss_cold). The routed latches take 6.11 ns from a pin to their outputs at ss_n40C_1v28, so a
+chip built from the routed netlist needs a setup time about 3.6 ns longer at the slow corner. The item is listed in ``signoff/pending``.
+
+.. image:: timing.png
 
 Access is from CLK rising to the last Q bit at half the supply, into 50 fF, the slowest read of
 the checkerboard run (whole macro, extracted core).
@@ -132,11 +176,11 @@ the checkerboard run (whole macro, extracted core).
      - fs_hot
      - limit
    * - access, CLK to Q (ns)
-     - 5.15
-     - 11.14
-     - 3.31
-     - 9.29
-     - 4.26
+     - 3.65
+     - 7.23
+     - 2.36
+     - 6.36
+     - 3.02
      - 10
    * - cycle (ns)
      - 20
@@ -145,11 +189,6 @@ the checkerboard run (whole macro, extracted core).
      - 20
      - 20
      -
-
-The access at ss_cold misses the specification's 10 ns, and Q then settles after the falling
-edge. In the macro runs the sequencer's clock-to-output is the corner's tlogic (2.5 ns at
-ss_cold). The routed sequencer is slower (6.9 ns from the rising edge at ss_n40C_1v28), so the
-access of a chip built from this netlist would be longer still at the slow corner.
 
 The stages of the slowest read, in ns from the rising CLK edge (the last two from the falling
 edge), whole macro with the extracted core:
@@ -161,33 +200,34 @@ edge), whole macro with the extracted core:
      - tt
      - ss_cold
    * - WLEN at half swing
-     - 2.22
-     - 5.26
+     - 0.73
+     - 1.32
    * - selected wordline at 90% of VDDP
-     - 3.35
-     - 7.70
+     - 1.85
+     - 3.78
    * - bottom plate at half swing
-     - 4.40
-     - 9.69
+     - 2.91
+     - 5.78
    * - SAE at half swing
-     - 4.69
-     - 10.22
+     - 3.19
+     - 6.31
    * - STEP at half swing
-     - 5.12
-     - 11.04
+     - 3.62
+     - 7.13
    * - last Q bit at half swing
-     - 5.15
-     - 11.14
+     - 3.65
+     - 7.23
    * - wordline below 10% of VDD, from CLK falling
-     - 2.83
-     - 6.30
+     - 1.98
+     - 3.55
    * - every bitline back above 90% of VDDP, from CLK falling
-     - 5.70
-     - 10.00
+     - 4.80
+     - 9.13
 
-At ss_cold most of the access goes into the sequencer (2.5 ns), the window path (WLEN 5.3 ns
-after CLK), the wordline's rise through the drawn core (2.4 ns) and the wait for the bottom
-plate (2.0 ns after the wordline's 90% point).
+At ss_cold the window opens 1.3 ns after CLK. The rest of the access is the wordline's rise
+through the drawn core (2.5 ns), the wait for the bottom plate (2.0 ns) and the sense amplifier
+and output latch. The bitlines are restored within the low half at every corner, 9.13 ns after
+CLK falls at ss_cold.
 
 .. image:: access_tt.png
 
@@ -211,39 +251,39 @@ extracted core). The read moves every Q bit.
      - fs_hot
      - limit
    * - read energy (pJ)
-     - 8.97
-     - 7.23
-     - 10.65
-     - 7.39
+     - 9.07
+     - 7.57
+     - 10.61
+     - 7.48
      - 10.55
      -
    * - write energy (pJ)
-     - 5.73
-     - 3.41
-     - 7.16
-     - 3.77
-     - 7.08
+     - 5.89
+     - 4.03
+     - 7.21
+     - 4.11
+     - 7.17
      -
    * - average current, read and write in turn at 50 MHz (uA)
-     - 311
+     - 319
      -
      -
      -
      -
      - 400
    * - wake, SLEEP low to the first correct read (ns)
-     - 55.2
-     - 60.9
-     - 53.3
-     - 59.0
-     - 54.3
+     - 53.7
+     - 57.0
+     - 52.4
+     - 56.1
+     - 53.0
      - 100
 
 Standby is specified asleep with CLK held low and every input static. It holds the whole macro:
 the transistors of every block and the routed sequencer's gates, the latter simulated from the
-flow's netlist on the kit's sky130_fd_sc_hd transistor netlists (0.0045 uA at 70 C). The figures
+flow's netlist on the kit's sky130_fd_sc_hd transistor netlists (0.0043 uA at 70 C). The figures
 at 0 C and 27 C are ``signoff sim`` runs of the standby bench at the ff_hot corner with the
-temperature moved (``make standby-temperature``), on the same commit.
+temperature moved (``make standby-temperature``), on the same circuit.
 
 .. list-table::
    :header-rows: 1
@@ -253,19 +293,21 @@ temperature moved (``make standby-temperature``), on the same commit.
      - 27 C
      - 70 C
      - limit
-   * - CLK low (uA)
-     - 0.077
-     - 0.249
-     - 1.66
+   * - CLK low, every pin static (uA)
+     - 0.073
+     - 0.242
+     - 1.67
      - 3 (at 70 C)
-   * - CLK running at 50 MHz (uA)
-     - 15.9
-     - 16.3
-     - 18.0
+   * - CLK and every pin running at 50 MHz (uA)
+     - 27.0
+     - 27.6
+     - 29.4
      -
 
-With CLK running while asleep, the sequencer's clock tree ahead of its clock gate draws about
-16 uA, so CLK should be stopped in sleep where standby matters.
+With CLK and the pins running while asleep, the routed sequencer's clock tree and input gates
+draw most of it, so CLK should be stopped in sleep where standby matters. The running pins move
+nothing behind the latches: the address, data, WE, RD, EN, WLEN and PREN lines of the control
+block stay within 5.4 mV.
 
 .. image:: corners.png
 
@@ -289,38 +331,37 @@ PMOS pull-back for the rest of the window. Figures are the whole macro with the 
      - limit
    * - wordline boost above VDD (mV)
      - 439
-     - 323
-     - 494
-     - 375
-     - 461
+     - 366
+     - 491
+     - 391
+     - 459
      - at least 300
    * - wordline peak (V)
-     - 1.688
-     - 1.531
-     - 1.788
-     - 1.592
-     - 1.763
+     - 1.682
+     - 1.560
+     - 1.783
+     - 1.596
+     - 1.759
      - at most 1.95
    * - read energy with the wordline held boosted (pJ)
-     - 8.50
-     - 7.23
-     - 9.93
-     - 7.16
-     - 9.94
+     - 8.47
+     - 7.34
+     - 9.89
+     - 7.25
+     - 9.91
      -
    * - read energy saved by the step-down (%)
-     - -5.5
-     - -0.04
-     - -7.2
+     - -7.0
+     - -3.1
+     - -7.3
      - -3.2
-     - -6.1
+     - -6.5
      -
 
 The held figures come from the same transistor run on a copy of the macro in which STEP never
 reaches the core, so the wordline stays boosted until WLEN falls. The step-down costs read energy
-in this design: the held read draws up to 7% less. The difference was not broken down by node.
-At ss_cold STEP comes just before the window closes, so the two runs barely differ there. The
-step-down still ends the boosted stress on the selected row's cells early in the window.
+in this design, at every corner. The difference was not broken down by node. The step-down still
+ends the boosted stress on the selected row's cells early in the window.
 
 .. image:: wordline_step_down.png
 
@@ -332,8 +373,9 @@ drawn in Magic by ``layout/sram_wordline.tcl`` and extracted with capacitance on
 measures 5,843 um2 and carries 1,973 fF of extracted wiring capacitance. The boost capacitor is a
 30 um by 14 um cap_mim_m3_1 (about 860 fF), sized on the extracted VB load of about 475 fF of
 wiring, 180 fF of it the VB n-well strip under the 17 drivers, plus the gates and junctions of
-the selectors. The core's own bench (``signoff/sram_wordline.toml``) gives 318 mV of boost at
-ss_cold on the extracted netlist.
+the selectors. The plate's pull-down is 4 um, so that the plate is down before the next access
+at ss_cold. The core's own bench (``signoff/sram_wordline.toml``) gives 381 mV of boost at ss_cold
+on the extracted netlist.
 
 .. image:: sram_wordline_layout.png
 
@@ -342,19 +384,24 @@ Timed model
 
 ``model/sram16x16.sv`` is a timed real-number model with the macro's pins. It holds the real
 sequencer RTL, so every access, sleep entry and wake follows the same edges as the transistor
-netlist, and replaces the analog blocks by their equations:
+netlist, and its wordline window is CLK gated by EN as in the control block. The analog blocks
+become their equations:
 
-- access = t_receiver + t_logic + t_control + t_row + t_sense + t_output
+- access = t_receiver + t_control + t_row + t_sense + t_output
 - read energy = VDD (q_control + q_periphery + q_array + q_output)
+- a pin that moves less than t_logic + t_control before the rising edge, while the latches are
+  open, makes what it reaches X
 - the periphery is usable t_ramp after the header turns on, and an access before that, or with
   the clamps on, returns X
 - standby = i_standby while the header is off
 
 Each figure is a plusarg. The model bench (``measure/model.py``) takes them at every corner
-from two block runs: the pin receivers (``benches/model_clock.sp``) and the analog blocks behind
-the sequencer asleep, waking and reading one word (``benches/model_access.sp``). t_logic is the
-corner's tlogic, the delay that the co-simulated sequencer has in the transistor runs. The bench
-writes the plusargs of its corner to ``sram16x16.args`` in its run folder, for example
+from two block runs: the pin receivers with the window gate that CLK drives
+(``benches/model_clock.sp``), and the analog blocks behind the sequencer asleep, waking, writing
+one word and reading it back (``benches/model_access.sp``). t_receiver runs from the CLK pin to
+the window gate and t_control from there to WLEN. t_logic is the corner's tlogic, the latch delay
+that the co-simulated sequencer has in the transistor runs. The bench writes the plusargs of its
+corner to ``sram16x16.args`` in its run folder, for example
 ``build/signoff/sram16x16/spec/model/ss_cold/sram16x16.args``, and a simulation of the model at
 that corner takes them with ``vvp ... $(cat sram16x16.args)``. A missing plusarg stops the model
 at time 0.
@@ -369,11 +416,11 @@ at time 0.
      - sf_cold
      - fs_hot
    * - t_receiver (ns)
-     - 0.17
-     - 0.31
-     - 0.12
-     - 0.23
-     - 0.17
+     - 0.21
+     - 0.37
+     - 0.14
+     - 0.29
+     - 0.19
    * - t_logic (ns)
      - 0.7
      - 2.5
@@ -381,68 +428,68 @@ at time 0.
      - 1.6
      - 0.6
    * - t_control (ns)
-     - 1.27
-     - 2.28
-     - 0.88
-     - 2.09
-     - 1.02
+     - 0.46
+     - 0.80
+     - 0.32
+     - 0.70
+     - 0.38
    * - t_row (ns)
      - 1.11
-     - 2.01
+     - 2.18
      - 0.77
-     - 1.84
-     - 0.96
+     - 2.04
+     - 0.95
    * - t_sense (ns)
      - 1.38
-     - 2.71
+     - 2.66
      - 0.88
-     - 2.19
+     - 2.16
      - 1.12
    * - t_output (ns)
      - 0.46
      - 0.91
      - 0.27
-     - 0.85
+     - 0.87
      - 0.34
    * - model access (ns)
-     - 5.10
-     - 10.72
-     - 3.31
-     - 8.80
-     - 4.21
+     - 3.62
+     - 6.92
+     - 2.37
+     - 6.07
+     - 2.99
    * - transistor access, same read (ns)
-     - 5.14
-     - 11.02
-     - 3.30
-     - 9.11
-     - 4.24
+     - 3.64
+     - 7.04
+     - 2.35
+     - 6.19
+     - 3.01
    * - error (%)
+     - 0.5
+     - 1.7
+     - 0.5
+     - 1.9
      - 0.6
-     - 2.8
-     - 0.2
-     - 3.4
-     - 0.7
    * - model read energy (pJ)
-     - 9.04
-     - 6.71
-     - 10.69
-     - 6.69
-     - 10.60
+     - 9.02
+     - 7.50
+     - 10.55
+     - 7.47
+     - 10.49
    * - model wake (ns)
-     - 55.1
-     - 60.7
-     - 53.3
-     - 58.8
-     - 54.2
+     - 53.6
+     - 56.9
+     - 52.4
+     - 56.1
+     - 53.0
    * - model standby (uA)
-     - 0.69
-     - 0.51
-     - 1.78
-     - 0.53
-     - 1.71
+     - 0.70
+     - 0.54
+     - 1.85
+     - 0.54
+     - 1.74
 
-The model's access runs short of the transistors by up to 0.31 ns (sf_cold). At ss_cold 0.17 ns
-of the 0.31 ns lies on the way to WLEN, where the bridges around the co-simulated sequencer add
-delay that the model leaves out. The model's read energy holds the analog blocks only, and lies
-within 10% of the transistor run's at every corner. Its standby comes from the asleep part of the
-block run, 30 ns after the preset, and lies within 8% of the standby bench's at ff_hot.
+The model's access runs short of the transistors by up to 1.9% (sf_cold), most of it on the way
+to WLEN: the block run drives the window gate's CLK input from a 1 kohm source,
+and in the macro the CLK receiver's slower edge drives it. The model's read energy holds the
+analog blocks only. Its standby comes from the asleep part of the block run, 30 ns after the
+preset.

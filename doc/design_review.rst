@@ -626,3 +626,84 @@ The sequencer testbench and the reset test take under a second each. The model's
 the model bench at the five corners, which took 9 minutes at the end of the run. In column_read
 the samples whose operating point falls back to gmin stepping take two to four times as long as
 the others (Design failures), which makes it the largest bench after macro_rw.
+
+The ``.ci/run`` of commit b913e41, with the window at the clock edges, took 85 minutes on
+the same seven jobs, against the aim of 60. The macro's configuration took 69 minutes for its
+rows and 13 for its faults, and the core's configuration 36 minutes beside it (18 for its
+rows, 18 for its MIM fault). Its times per run, under that load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - macro_rw, analysis
+     - 2062
+     - 1980
+     - 1864
+     - 2063
+     - 1942
+   * - wake, analysis
+     - 791
+     - 739
+     - 736
+     - 769
+     - 741
+   * - power, analysis
+     - 417
+     -
+     -
+     -
+     -
+   * - standby, analysis
+     - 72
+     -
+     - 69
+     -
+     -
+   * - model, CPU of its four ngspice runs
+     - about 300
+     - about 300
+     - about 300
+     - about 300
+     - about 300
+   * - column_read, 30 seeds, analysis
+     - 739
+     - 854
+     - 729
+     - 780
+     - 745
+   * - snm, 30 seeds, wall
+     - 666
+     - 690
+     - 533
+     - 686
+     - 533
+   * - sa_offset, 30 seeds, wall
+     - 69
+     - 68
+     - 67
+     - 70
+     - 68
+   * - wordline (core configuration), wall
+     - 210
+     - 442
+     - 446
+     - 419
+     - 403
+
+The operating points of column_read and of the core's wordline bench now start from nodesets of
+their idle state, so no sample falls back to gmin stepping any more. This took the core's bench
+from 746 s to 1,981 s a corner down to 210 s to 446 s, and column_read from 1,578 s to 3,133 s
+of wall time a corner down to about 800 s of analysis, with every figure unchanged to within
+3e-8 V. The snm bench's ramps may take steps of up to 10 ns, which moved read_snm_mv by at most
+0.16 mV. The decoy stimulus made macro_rw about a third slower than before (2,062 s at tt
+against 2,288 s for the old stimulus on the slower run of 759aca2, and 1,384 s alone). The 60
+minutes are missed. The macro's rows take 69 minutes because the five macro_rw runs alone hold
+five of the six jobs for 33 minutes, and snm, column_read and sa_offset then still need about
+7,300 s of single-sample runs, each of which pays about 7 s to load the kit. Samples that share
+one ngspice run would be the next step. It was not taken here.

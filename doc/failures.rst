@@ -248,7 +248,15 @@ Boost below the limit on the extracted core
 Edge-timed window
 -----------------
 
-These come from short whole-macro runs of eleven cycles (two writes, four reads, a write and a
+Access over 10 ns at ss_cold (met with the window at the edge)
+   After three attempts within the old structure, the window now opens at the rising edge of CLK
+   and closes at the falling edge, and the sequencer settles the next access in the low half
+   (design review, Edge-timed window). The sequencer's 2.5 ns and the dummy predecode path left
+   the access, which the sign-off run of commit b913e41 gives as 7.23 ns at ss_cold,
+   6.36 ns at sf_cold and 3.65 ns at tt. The stretch row's 6 ns is still missed at the
+   slow corners.
+
+The entries below come from short whole-macro runs of eleven cycles (two writes, four reads, a write and a
 read back, idle cycles between) on the extracted core, made while the window moved to the clock
 edge.
 

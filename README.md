@@ -36,63 +36,73 @@ SystemVerilog that runs inside ngspice through d_cosim and Verilator.
 
 ## Results
 
-The figures below were printed by `.ci/run` on commit 759aca2, on a clean clone. That run took
-112 minutes on 8 cores. The wordline core (boost generator, MIM capacitor and 17 word drivers) is
-drawn, and every bench that holds it simulates its extracted netlist (capacitance only). Every
-other block is simulated from its schematic, the sequencer runs as its RTL through d_cosim, and
-the model rows come from the timed model against a transistor run of the same corner. A figure
-is the worst over the corners named, and the corner that set it is given. The corners are tt
-(1.20 V, 27 C), ss_cold (1.14 V, 0 C, MIM low), ff_hot (1.26 V, 70 C, MIM high), sf_cold
-(1.14 V, 0 C) and fs_hot (1.26 V, 70 C).
+The figures below were printed by `.ci/run` on commit b913e41, on a clean clone. That run's
+sign-off of the macro ended in FAIL only because `signoff/pending` still listed the access row,
+which the run met; the next commit removes that row, updates the reasons of the other pending rows and changes no circuit, bench or check. The
+wordline core (boost generator, MIM capacitor and 17 word drivers) is drawn, and every bench that
+holds it simulates its extracted netlist (capacitance only). Every other block is simulated from
+its schematic, the sequencer runs as its RTL through d_cosim, and the model rows come from the
+timed model against a transistor run of the same corner. A figure is the worst over the corners
+named, and the corner that set it is given. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V,
+0 C, MIM low), ff_hot (1.26 V, 70 C, MIM high), sf_cold (1.14 V, 0 C) and fs_hot (1.26 V, 70 C).
 
 | row | limit | figure | corners run | worst at | source | status |
 |---|---|---|---|---|---|---|
 | function_typical (bit errors) | 0 | 0 | tt | tt | transistors, extracted core | met |
-| function (bit errors) | 0 | 0 | all five | every corner | transistors, extracted core | met |
-| access | at most 10 ns | 11.14 ns | all five | ss_cold | transistors, extracted core | missed (sf_cold 9.29 ns, tt 5.15 ns) |
-| access_stretch | at most 6 ns | 11.14 ns | all five | ss_cold | transistors, extracted core | stretch, missed |
-| wordline_boost | at least 300 mV | 323 mV | all five | ss_cold | transistors, extracted core | met |
-| wordline_peak | at most 1.95 V | 1.788 V | all five | ff_hot | transistors, extracted core | met |
-| device_voltage | at most 1.95 V | 1.788 V | all five | ff_hot | transistors, extracted core | met |
+| function (bit errors) | 0 | 0 | all five | every corner | transistors, extracted core | met, every pin with a decoy between edges and set up at the datasheet's setup time |
+| access | at most 10 ns | 7.23 ns | all five | ss_cold | transistors, extracted core | met (sf_cold 6.36 ns, tt 3.65 ns) |
+| access_stretch | at most 6 ns | 7.23 ns | all five | ss_cold | transistors, extracted core | stretch, missed (sf_cold 6.36 ns) |
+| wordline_boost | at least 300 mV | 366 mV | all five | ss_cold | transistors, extracted core | met |
+| wordline_peak | at most 1.95 V | 1.783 V | all five | ff_hot | transistors, extracted core | met |
+| device_voltage | at most 1.95 V | 1.783 V | all five | ff_hot | transistors, extracted core | met |
 | read_snm | at least 40 mV | 134.9 mV | all five, 30 seeds each | sf_cold | schematic | met |
-| wake | at most 100 ns | 60.91 ns | all five | ss_cold | transistors, extracted core | met, including one- and two-cycle SLEEP pulses |
+| wake | at most 100 ns | 56.99 ns | all five | ss_cold | transistors, extracted core | met, including one- and two-cycle SLEEP pulses |
 | retention (bits lost) | 0 | 0 | all five | every corner | transistors, extracted core | met; Q also held through every sleep (wake.q_held_errors = 0) |
-| standby | at most 3 uA | 1.66 uA | ff_hot | ff_hot | transistors, extracted core, with the routed sequencer's gates | met |
-| standby_stretch | at most 1 uA | 1.66 uA | ff_hot | ff_hot | transistors, extracted core | stretch, missed |
-| supply_current | at most 400 uA | 311 uA | tt | tt | transistors, extracted core | met (the sequencer as RTL, its switching not counted) |
-| model_access | at most 10% | 3.44% | all five | sf_cold | model against transistors, extracted core | met |
+| standby | at most 3 uA | 1.67 uA | ff_hot | ff_hot | transistors, extracted core, with the routed sequencer's gates | met |
+| standby_stretch | at most 1 uA | 1.67 uA | ff_hot | ff_hot | transistors, extracted core | stretch, missed |
+| supply_current | at most 400 uA | 319 uA | tt | tt | transistors, extracted core | met (the sequencer as RTL, its switching not counted) |
+| model_access | at most 10% | 1.94% | all five | sf_cold | model against transistors, extracted core | met |
 | sequencer_bench (failures) | 0 | 0 | once, Icarus | | model with the sequencer RTL | met |
 | sequencer_reset (unknown outputs) | 0 | 0 | once, Icarus | | RTL | met |
 | flow_routing (violations) | 0 | 0 | once | | routed netlist, sky130_fd_sc_hd | met |
-| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.611 ns, 2.180 ns | ss_n40C_1v28, 5% derate | | routed netlist | met |
-| flow_setup_fast, flow_hold_fast | at least 0 ns | 8.492 ns, 0.428 ns | ff_n40C_1v56, 5% derate | | routed netlist | met |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.895 ns, 1.031 ns | ss_n40C_1v28, 5% derate | | routed netlist | met |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 6.107 ns, 0.425 ns | ff_n40C_1v56, 5% derate | | routed netlist | met |
 | flow_derate | at least 5% | 5% | once | | flow's constraints | met |
-| core_boost (drawn core alone) | at least 300 mV | 318 mV | all five | ss_cold | extracted | met |
+| core_boost (drawn core alone) | at least 300 mV | 381 mV | all five | ss_cold | extracted | met |
 | sense_offset (project) | sigma at most 15 mV | 11.3 mV | all five, 30 seeds each | ff_hot | schematic | met |
 | weak_cell_read (project) | 0 wrong reads | 0 | all five, 30 seeds each | every corner | transistors, extracted core | met |
 | standby_array_state (project) | 0 cells | 0 | ff_hot, tt | every corner | transistors, extracted core | met |
-| bitline_signal (project) | at least 90 mV | 1016 mV | all five | fs_hot | transistors, extracted core | met |
-| sense_to_output (project) | at most 1.2 ns | 0.911 ns | all five | ss_cold | block run behind the model, extracted core | met |
-| step_hold (project) | at most 50 mV | 319 mV | all five | sf_cold | transistors, extracted core | missed (tt 104 mV, ff_hot 5 mV) |
+| sleep_inputs_held (project) | at most 50 mV | 5.4 mV | ff_hot, tt | ff_hot | transistors, extracted core | met |
+| bitline_signal (project) | at least 90 mV | 1018 mV | all five | fs_hot | transistors, extracted core | met |
+| sense_to_output (project) | at most 1.2 ns | 0.907 ns | all five | ss_cold | block run behind the model, extracted core | met |
+| step_hold (project) | at most 50 mV | 333 mV | all five | ss_cold | transistors, extracted core | missed (tt 103 mV, ff_hot 5 mV) |
 | boost_before_sae (project) | at least 0 ns | 0.19 ns | all five | ff_hot | transistors, extracted core | met |
-| peak_before_step (project) | at least 0 ns | -0.108 ns | all five | ss_cold | transistors, extracted core | missed |
-| unselected_wordline (project) | at most 100 mV | 19.4 mV | all five | fs_hot | transistors, extracted core | met |
-| vb_undershoot (project) | at least -100 mV | -107 mV | all five | sf_cold | transistors, extracted core | missed (tt -65 mV) |
-| restore_after_wordline (project) | at least 0 ns | 0.47 ns | all five | ff_hot | transistors, extracted core | met |
-| predecode_margin (project) | at least 0.2 ns | 0.24 ns | all five | ff_hot | transistors, extracted core | met |
+| peak_before_step (project) | at least 0 ns | -0.081 ns | all five | ss_cold | transistors, extracted core | missed |
+| unselected_wordline (project) | at most 100 mV | 19.3 mV | all five | fs_hot | transistors, extracted core | met |
+| vb_undershoot (project) | at least -100 mV | -195 mV | all five | sf_cold | transistors, extracted core | missed (fs_hot -97 mV) |
+| restore_after_wordline (project) | at least 0 ns | 0.45 ns | all five | ff_hot | transistors, extracted core | met |
+| predecode_margin (project) | at least 0.2 ns | 0.56 ns | all five | sf_cold | transistors, extracted core | met |
+| falling_race (project) | at least 0.2 ns | 0.77 ns | all five | ff_hot | transistors, extracted core | met |
+| precharge_before_wordline (project) | at least 0 ns | 0.29 ns | all five | ff_hot | transistors, extracted core | met |
+| restore_split (project) | at most 5 mV | 0.28 mV | all five | ss_cold | transistors, extracted core | met |
+| restore_level (project) | at most 20 mV | 3.5 mV | all five | ff_hot | transistors, extracted core | met |
+| write_off_in_read (project) | at most 100 mV | 7.2 mV | all five | fs_hot | transistors, extracted core | met |
 
-The routed sequencer's clock-to-output is 6.93 ns from CLK rising at ss_n40C_1v28 (9.39 ns to
-WLEN from CLK falling), against the 2.5 ns that the macro benches give the co-simulated
-sequencer at ss_cold, so the access figures at the slow corners are optimistic. This is listed
-in `signoff/pending`. The step-down saves no read energy: against the same read with the
-wordline held boosted, the read costs 5.5% more at tt (datasheet, Boost and step-down). The
-standby figure holds the routed sequencer's gates (0.0045 uA) and is taken with CLK held low and
-every input static. With CLK running while asleep the same bench gives 18.0 uA, most of it the
-sequencer's clock tree ahead of its clock gate. The drawn core measures 5,843 um2, with 1,973 fF
-of extracted wiring capacitance. Every miss is listed with its reason in `signoff/pending`, and
-the Design failures document records the attempts. The crossings of the supply, temperature and
-MIM ranges (`make crossings`, outside CI) are given in the Crossings document. They were run on
-commit 2640ae7, before the third access attempt, and not again since.
+The wordline window opens at the rising edge of CLK and closes at the falling edge, and the
+sequencer's latches settle the next access in the low half. The benches bring every input in at
+the datasheet's setup time, after a decoy value just after each rising edge. The routed
+sequencer's latches take 6.11 ns from a pin to their outputs at ss_n40C_1v28,
+against the 2.5 ns that the macro benches give the co-simulated sequencer at ss_cold, so a chip
+built from the routed netlist needs a longer setup time at the slow corner. This is listed in
+`signoff/pending`. The step-down saves no read energy: against the same read with the wordline
+held boosted, its saving is -7.0% at tt, so the read with the step-down
+costs more (datasheet, Boost and step-down). The standby figure holds the routed sequencer's gates and is
+taken with CLK held low and every input static. With CLK and every pin running while asleep the
+same bench gives 29.4 uA, most of it the routed sequencer. The drawn core measures
+5,843 um2. Every miss is listed with its reason in `signoff/pending`, and the Design failures
+document records the attempts. The crossings of the supply, temperature and MIM ranges (`make
+crossings`, outside CI) are given in the Crossings document. They were run on commit 2640ae7,
+before the third access attempt, and not again since.
 
 ![Read of word 0 at tt](doc/access_tt.png)
 
