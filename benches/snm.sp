@@ -35,8 +35,8 @@ xbuf_pren pren_in pren vdd vss control_buffer
 * The decoder stays although the address is static. Its 16 NAND3 inputs load WLEN, and without
 * them the plate rises about 0.7 ns earlier at ss_cold and the peak moves by about 2 mV.
 xdecoder low low low low high high high high wlen seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 seln13 seln14 seln15 vddp vss sram_row_decoder
-xcore seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 seln13 seln14 seln15 selr step low wlr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 boost vb vddp vss sram_wordline
-xreplica pren wlen low boost wlr selr sae step vddp vss sram_replica
+xcore seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 seln13 seln14 seln15 selr selb step low wlr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 boost vb vddp vss sram_wordline
+xreplica pren wlen low boost wlr selr selb sae step vddp vss sram_replica
 xrow0 vddp vddp wl0 vdd vss sram_bitcell
 xrow1 vddp vddp wl0 vdd vss sram_bitcell
 xrow2 vddp vddp wl0 vdd vss sram_bitcell

@@ -68,8 +68,8 @@ xbuffer_clamp clamp_in CLAMP vdd 0 source_buffer
 
 * decoder, core and replica
 xdecoder A0 A1 A2 A3 AN0 AN1 AN2 AN3 WLEN SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15 vddp 0 sram_row_decoder
-xcore SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15 SELR STEP CLAMP WLR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BOOST VB vddp 0 sram_wordline
-xreplica PREN WLEN RD BOOST WLR SELR SAE STEP vddp 0 sram_replica
+xcore SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15 SELR SELB STEP CLAMP WLR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BOOST VB vddp 0 sram_wordline
+xreplica PREN WLEN RD BOOST WLR SELR SELB SAE STEP vddp 0 sram_replica
 
 * array with its bitline precharge and sense amplifiers
 xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 vdd 0 sram_array
@@ -166,11 +166,11 @@ xsense15 BL15 BLB15 SAE SO15 SON15 vddp 0 sram_sense_amp
 + v(xdecoder.row13_m1)=0 v(xdecoder.row13_m2)=0 v(xdecoder.row14_m1)=0 v(xdecoder.row14_m2)=0
 + v(xdecoder.row15_m1)=0 v(xdecoder.row15_m2)=0
 * wordline core
-.nodeset v(xcore.xboost.detect)={vdd} v(xcore.xboost.lift_gate)={vdd} v(xcore.xboost.lift_m1)=0
-+ v(xcore.xboost.lift_m2)=0 v(xcore.xboost.precharge_gate)=0 v(xcore.xboost.precharge_off)=0
-+ v(xcore.xboost.precharge_on)={vdd} v(xcore.xboost.reengage_mid)=0 v(xcore.xboost.start_b)={vdd}
-+ v(xcore.xboost.start_mid)=0 v(xcore.xboost.wlr_high)=0 v(xcore.xboost.wlr_late)=0
-+ v(xcore.xboost.wlr_low)={vdd} v(xcore.xdriver0.active)=0 v(xcore.xdriver0.back_gate)={vdd}
+.nodeset v(xcore.xboost.window)=0 v(xcore.xboost.window_b)={vdd} v(xcore.xboost.window_late)=0
++ v(xcore.xboost.release_b)={vdd} v(xcore.xboost.release_mid)={vdd} v(xcore.xboost.precharge_gate)=0
++ v(xcore.xboost.start_b)={vdd}
+.nodeset
++ v(xcore.xdriver0.active)=0 v(xcore.xdriver0.back_gate)={vdd}
 + v(xcore.xdriver0.back_idle_mid)={vdd} v(xcore.xdriver0.back_set_mid)=0 v(xcore.xdriver0.down)={vdd}
 + v(xcore.xdriver0.down_mid)={vdd} v(xcore.xdriver0.idle)={vdd} v(xcore.xdriver0.pass_down_mid)=0
 + v(xcore.xdriver0.pass_gate)={vdd} v(xcore.xdriver0.release)=0 v(xcore.xdriver0.select)=0
@@ -237,9 +237,9 @@ xsense15 BL15 BLB15 SAE SO15 SON15 vddp 0 sram_sense_amp
 + v(xcore.xdriver_replica.select)=0
 * replica
 .nodeset v(xreplica.cell0_q)=0 v(xreplica.cell1_q)=0 v(xreplica.cell2_q)=0 v(xreplica.cell3_q)=0
-+ v(xreplica.read)=0 v(xreplica.read_b)={vdd} v(xreplica.read_mid)=0 v(xreplica.ready)=0
-+ v(xreplica.ready_b)={vdd} v(xreplica.ready_mid)=0 v(xreplica.replica_bl)={vdd} v(xreplica.resolve1)={vdd}
-+ v(xreplica.resolve2)=0 v(xreplica.resolve3)={vdd} v(xreplica.sae_b)={vdd} v(xreplica.sae_b_mid)=0
++ v(xreplica.read)=0 v(xreplica.read_b)={vdd} v(xreplica.read_mid)=0
++ v(xreplica.replica_bl)={vdd} v(xreplica.resolve1)={vdd}
++ v(xreplica.resolve2)=0 v(xreplica.resolve3)={vdd} v(xreplica.sae_b)={vdd}
 + v(xreplica.trip)=0
 * sense amplifiers
 .nodeset v(xsense0.sense)={vdd} v(xsense0.sense_n)=0 v(xsense0.senseb)={vdd} v(xsense0.senseb_n)=0
@@ -321,7 +321,6 @@ meas tran t_plate1 when v(BOOST)=$&half rise=1
 meas tran t_plate2 when v(BOOST)=$&half rise=2
 meas tran t_plate_top1 when v(BOOST)=$&ninety rise=1
 meas tran t_plate_top2 when v(BOOST)=$&ninety rise=2
-meas tran t_wlr90_2 when v(WLR)=$&ninety rise=2
 let edge_from1 = t_plate_start1 - 0.3n
 let edge_from2 = t_plate_start2 - 0.3n
 meas tran vb_edge1 min v(VB) from=$&edge_from1 to=$&t_plate_start1
@@ -334,6 +333,25 @@ meas tran gate_lead1 min gate_lead from=$&t_plate_start1 to=$&t_plate_top1
 meas tran gate_lead2 min gate_lead from=$&t_plate_start2 to=$&t_plate_top2
 let vb_low_window = v(VB) - v(vddp)
 meas tran vb_low_all min vb_low_window from=0 to=$&t_end_run
+
+* bitline split as the plate passes half swing in the read
+let plate_split = 0
+foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran bl_plate find v(BL$column) at=$&t_plate1
+  meas tran blb_plate find v(BLB$column) at=$&t_plate1
+  let split = abs(bl_plate - blb_plate)
+  if split > plate_split
+    let plate_split = split
+  end
+end
+
+* VB and the plate as the boost select lets the precharge go
+meas tran t_release1 when v(SELB)=$&half fall=1
+meas tran t_release2 when v(SELB)=$&half fall=2
+meas tran vb_release1 find v(VB) at=$&t_release1
+meas tran vb_release2 find v(VB) at=$&t_release2
+meas tran plate_release1 find v(BOOST) at=$&t_release1
+meas tran plate_release2 find v(BOOST) at=$&t_release2
 
 * read order: SAE, STEP, step-down hold
 meas tran t_sae when v(SAE)=$&half rise=1
@@ -387,7 +405,7 @@ end
 
 * deselect order on the write row and the boost end
 let pass_gap = v(xcore.xdriver6_pass_gate) - v(VB)
-meas tran t_pass_off when pass_gap=-0.1 rise=1 from=$&t_off2
+meas tran t_pass_off when pass_gap=-0.1 rise=1 from=$&t_on2
 meas tran t_down_on when v(xcore.xdriver6_down)=0.3 rise=1 from=$&t_off2
 meas tran t_plate_down1 when v(BOOST)=$&ninety fall=1
 meas tran t_plate_low1 when v(BOOST)=$&tenth fall=1
@@ -433,7 +451,7 @@ if vecmax(swing) > vmax_v
 end
 let top = v(VB)
 let bottom = 0*v(VB)
-foreach node WL5 WL6 WLR BOOST xcore.xboost_detect xcore.xboost_wlr_high xcore.xboost_wlr_low xcore.xboost_wlr_late xcore.xboost_precharge_gate xcore.xboost_precharge_on xcore.xboost_lift_gate xcore.xboost_lift_m1 xcore.xboost_lift_m2 xcore.xboost_start_b xcore.xboost_start_mid xcore.xboost_reengage_mid
+foreach node WL5 WL6 WLR BOOST xcore.xboost_window xcore.xboost_window_b xcore.xboost_window_late xcore.xboost_release_b xcore.xboost_release_mid xcore.xboost_precharge_gate xcore.xboost_start_b
   let top = (v($node) gt top) * v($node) + (v($node) le top) * top
   let bottom = (v($node) lt bottom) * v($node) + (v($node) ge bottom) * bottom
 end
@@ -466,10 +484,12 @@ let precharge_lead_mv = gate_lead1*1000
 if gate_lead2 < gate_lead1
   let precharge_lead_mv = gate_lead2*1000
 end
-let t_wlr_to_plate_ns = (t_plate1 - t_wlr90)*1e9
-if (t_plate2 - t_wlr90_2)*1e9 > t_wlr_to_plate_ns
-  let t_wlr_to_plate_ns = (t_plate2 - t_wlr90_2)*1e9
-end
+let plate_before_wordline_ns = (t_wl90 - t_plate1)*1e9
+let split_at_plate_mv = plate_split*1000
+let vb_release1_mv = abs(vb_release1 - level)*1000
+let vb_release2_mv = abs(vb_release2 - level)*1000
+let plate_release1_mv = abs(plate_release1)*1000
+let plate_release2_mv = abs(plate_release2)*1000
 let plate_fall_ns = (t_plate_low1 - t_plate_down1)*1e9
 if (t_plate_low - t_plate_down)*1e9 < plate_fall_ns
   let plate_fall_ns = (t_plate_low - t_plate_down)*1e9
@@ -497,7 +517,12 @@ echo "wl_boost_mv = $&wl_boost_mv"
 echo "vb_edge_ratio = $&vb_edge_ratio"
 echo "vb_edge_v = $&vb_edge_v"
 echo "precharge_lead_mv = $&precharge_lead_mv"
-echo "t_wlr_to_plate_ns = $&t_wlr_to_plate_ns"
+echo "plate_before_wordline_ns = $&plate_before_wordline_ns"
+echo "split_at_plate_mv = $&split_at_plate_mv"
+echo "vb_release_mv = $&vb_release1_mv"
+echo "vb_release_mv = $&vb_release2_mv"
+echo "plate_release_mv = $&plate_release1_mv"
+echo "plate_release_mv = $&plate_release2_mv"
 echo "vb_low_mv = $&vb_low_mv"
 echo "unselected_wl_max_mv = $&unselected_wl_max_mv"
 echo "t_sae_minus_boost_ns = $&t_sae_minus_boost_ns"

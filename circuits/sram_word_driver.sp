@@ -14,7 +14,7 @@ Xrelease_p release pass_gate VB VB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12
 
 * pass gate
 Xpass_up pass_gate release VB VB sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pass gate to VB at deselect
-Xpass_off pass_gate back_gate VB VB sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pass gate to VB at step, once the pull-back is on
+Xpass_off pass_gate back_gate VB VB sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pass gate to VB at step, once the pull-back is on
 Xpass_down_a pass_gate select pass_down_mid VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stacked pair opens the pass device
 Xpass_down_b pass_down_mid back_gate VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lets go as the pull-back turns on
 
@@ -22,9 +22,9 @@ Xpass_down_b pass_down_mid back_gate VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 
 Xback_restore VDDP idle back_gate VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts a stepped gate at deselect, the pair finishes it
 Xback_idle back_idle_mid select VDDP VB sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ restores VDDP at deselect
 Xback_idle_hv back_gate release back_idle_mid VB sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ off at VB while the selected gate rides the boost
-Xback_follow back_gate pass_gate VB VB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tracks VB, weak against the stack
-Xback_set_a back_gate select back_set_mid VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ stacked pair, beats back_follow
-Xback_set_b back_set_mid STEP VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ at the foot, so the STEP edge stays off the pull-back gate
+Xback_follow back_gate pass_gate VB VB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tracks VB, weak against the stack
+Xback_set_a back_gate select back_set_mid VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ stacked pair, beats back_follow
+Xback_set_b back_set_mid STEP VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ at the foot, so the STEP edge stays off the pull-back gate
 
 * pull-down gate, high only when deselected and the pass device is off
 Xactive_p active pass_gate VB VB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the pass device

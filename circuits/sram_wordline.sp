@@ -1,7 +1,7 @@
 * sram_wordline: boost generator, the 16 word drivers and the replica's driver
-.subckt sram_wordline SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15 SELR STEP CLAMP WLR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BOOST VB VDDP VSS
+.subckt sram_wordline SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15 SELR SELB STEP CLAMP WLR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BOOST VB VDDP VSS
 
-xboost WLR STEP BOOST VB VDDP VSS sram_boost
+xboost SELB BOOST VB VDDP VSS sram_boost
 
 * word drivers
 xdriver0 SELN0 STEP WL0 VB VDDP CLAMP VSS sram_word_driver

@@ -247,6 +247,31 @@ proc wire {net track args} {
 
 proc net_track_y {cell net} {dict get [dict get $::cells $cell track_y] $net}
 
+# Each net goes on the lowest track that is free over its span, taking the nets from the
+# left, so a resize moves the tracks with the devices. Reach holds extra x points by net.
+proc route {nets {reach {}}} {
+    set spans {}
+    foreach net $nets {
+        set xs [expr {[dict exists $reach $net] ? [dict get $reach $net] : {}}]
+        foreach t [cell_get terms] {
+            if {[lindex $t 0] eq $net} {lappend xs [lindex $t 1]}
+        }
+        set sx [strap_x $net]
+        if {$sx ne ""} {lappend xs $sx}
+        if {[llength $xs] == 0} {error "$::cur: net $net has nothing to wire"}
+        lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set ends {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net x1 x2
+        set track 0
+        while {[dict exists $ends $track] && $x1 < [dict get $ends $track] + 0.55} {incr track}
+        dict set ends $track $x2
+        set extra [expr {[dict exists $reach $net] ? [dict get $reach $net] : {}}]
+        wire $net $track {*}$extra
+    }
+}
+
 # taps, wells and straps
 proc finish_cell {} {
     set wired [dict keys [cell_get track_y]]
@@ -326,8 +351,8 @@ device back_restore n 2 0.15 {VDDP idle back_gate}
 device pass_down_b n 3 0.15 {pass_down_mid back_gate VSS}
 device pass_down_a n 3 0.15 {pass_gate select pass_down_mid}
 device active_n n 0.42 0.15 {active pass_gate VSS}
-device back_set_b n 8 0.15 {back_set_mid STEP VSS}
-device back_set_a n 8 0.15 {back_gate select back_set_mid}
+device back_set_b n 16 0.15 {back_set_mid STEP VSS}
+device back_set_a n 16 0.15 {back_gate select back_set_mid}
 device assist n 2 0.15 {VDDP select WL}
 device down n 2 0.15 {WL down VSS}
 device clamp n 0.42 0.15 {WL CLAMP VSS}
@@ -335,90 +360,111 @@ device clamp n 0.42 0.15 {WL CLAMP VSS}
 region well VB
 device release_p p 0.42 0.15 {release pass_gate VB}
 device pass_up p 4 0.15 {pass_gate release VB}
-device pass_off p 8 0.15 {pass_gate back_gate VB}
+device pass_off p 16 0.15 {pass_gate back_gate VB}
 device active_p p 0.84 0.15 {active pass_gate VB}
 device back_idle p 3 0.15 {back_idle_mid select VDDP}
 device back_idle_hv p 3 0.15 {back_gate release back_idle_mid}
-device back_follow p 0.84 0.15 {back_gate pass_gate VB}
+device back_follow p 0.42 0.15 {back_gate pass_gate VB}
 device pass p 6 0.15 {WL pass_gate VB}
 device back p 8 0.15 {WL back_gate VDDP}
 close_region
 
 power_straps
 strap CLAMP [gate_x clamp] 0.4
-set driver_wlr_x [expr {[lindex [region_span sram_wordline_driver VB] 1] + 0.8}]
+set wl_end [expr {[lindex [region_span sram_wordline_driver VB] 1] + 1.6}]
 
 # boost generator
 
 set mim_w 30
-set mim_l 14
+set mim_l 18
 
 begin_cell sram_wordline_boost 8.0 [expr {$mim_l + 3.2}]
 
 region well VDDP
-device detect_p p 0.84 0.15 {detect WLR VDDP}
-device wlr_high_p p 8 0.15 {wlr_high detect VDDP}
-device wlr_low_p p 1 0.15 {wlr_low wlr_high VDDP}
-device wlr_late_p p 1 0.15 {wlr_late wlr_low VDDP}
-device start_p p 8 0.15 {start_b wlr_late VDDP}
-device keep_p p 0.42 1 {start_b BOOST VDDP}
+device window_p p 6.5 0.15 {window SELB VDDP}
+device window_b_p p 1 0.15 {window_b window VDDP}
+device window_late_p p 1 0.15 {window_late window_b VDDP}
+device release_pa p 4 0.15 {release_mid window VDDP}
+device release_pb p 4 0.15 {release_b window_late release_mid}
+device start_p p 4 0.15 {start_b window VDDP}
 device plate_p p 80 0.15 {BOOST start_b VDDP}
-device precharge_off_p p 8 0.15 {precharge_off precharge_on VDDP}
 
 region sub VSS
-device precharge_off_n n 1 0.15 {precharge_off precharge_on VSS}
-device detect_n n 4 0.15 {detect WLR VSS}
-device wlr_high_n n 2 0.15 {wlr_high detect VSS}
-device wlr_low_n n 0.84 0.15 {wlr_low wlr_high VSS}
-device wlr_late_n n 1 0.15 {wlr_late wlr_low VSS}
-device start_nb n 12 0.15 {start_mid precharge_gate VSS}
-device start_na n 12 0.15 {start_b precharge_off start_mid}
-device keep_n n 0.42 1 {start_b BOOST VSS}
-device plate_n n 4 0.15 {BOOST start_b VSS}
-device lift_on_c n 8 0.15 {lift_m2 start_b VSS}
-device lift_on_b n 8 0.15 {lift_m1 precharge_on lift_m2}
-device lift_on_a n 8 0.15 {lift_gate wlr_high lift_m1}
-device precharge_on_n n 4 0.15 {precharge_on precharge_gate VSS}
-device reengage_close n 6 0.15 {reengage_mid wlr_low VSS}
-device reengage_step n 16 0.15 {reengage_mid STEP VSS}
-device reengage n 16 0.15 {precharge_gate VDDP reengage_mid}
+device plate_n n 2.5 0.15 {BOOST start_b VSS}
+device start_n n 8 0.15 {start_b window VSS}
+device window_n n 2 0.15 {window SELB VSS}
+device window_b_n n 0.84 0.15 {window_b window VSS}
+device window_late_n n 1 0.15 {window_late window_b VSS}
+device release_na n 8 0.15 {release_b window VSS}
+device release_nb n 1 0.15 {release_b window_late VSS}
+device gate_n n 4 0.15 {precharge_gate release_b VSS}
 
 region well VB
-device lift_idle p 1 0.15 {lift_gate wlr_high VB}
-device lift_off p 12 0.15 {lift_gate precharge_on VB}
-device lift_hold p 1 0.15 {lift_gate start_b VB}
-device lift p 16 0.15 {precharge_gate lift_gate VDDP}
-device precharge_on_p p 4 0.15 {precharge_on precharge_gate VB}
-device track p 3 0.15 {precharge_gate precharge_on VB}
-device precharge p 32 0.15 {VB precharge_gate VDDP}
+device gate_p p 12 0.15 {precharge_gate release_b VB}
+device precharge p 24 0.15 {VB precharge_gate VDDP}
 close_region
 
 power_straps
-set boost_wlr_x [expr {[lindex [region_span sram_wordline_boost VB] 1] + 0.8}]
 set boost_vb_x [strap_x VB]
-set boost_x [expr {$boost_vb_x + 3.0}]
+set boost_x [lindex [region_span sram_wordline_boost VSS] 0]
+route {SELB window window_b window_late release_mid release_b precharge_gate start_b BOOST \
+    VDDP VSS VB} [dict create SELB 0.3 BOOST $boost_x]
+finish_cell
 
-# STEP strap, clear of every other metal3 vertical in both cells
-set driver_verticals [dict create WLR $driver_wlr_x]
-foreach strap [dict get $::cells sram_wordline_driver straps] {
-    dict set driver_verticals {*}[lrange $strap 0 1]
+# boost capacitor under the generator, VB on the top plate
+cellname create sram_wordline_boost_cap
+pushstack sram_wordline_boost_cap
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+    [dict create w $mim_w l $mim_l]]
+save
+popstack
+set rects [mag_rects sram_wordline_boost_cap.mag]
+lassign [bbox [dict get $rects metal3]] bx1 by1 bx2 by2
+lassign [bbox [dict get $rects mimcap]] cx1 cy1 cx2 cy2
+set ox [expr {max(0.2 - $bx1, $boost_vb_x + 1.0 - $cx2)}]
+set oy [expr {0.4 - $by1}]
+if {$cx1 + $ox > $boost_vb_x - 0.6 || $cx2 + $ox < $boost_vb_x + 0.6} {
+    error "the VB strap misses the MIM top plate"
 }
-set boost_verticals [dict create WLR $boost_wlr_x BOOST $boost_x]
+if {$bx1 + $ox > $boost_x - 0.5 || $bx2 + $ox < $boost_x + 0.5} {
+    error "the BOOST riser misses the MIM bottom plate"
+}
+box values 0 0 0 0
+getcell sram_wordline_boost_cap child 0 0 parent [u $ox] [u $oy]
+set plate_top [expr {$by2 + $oy}]
+set cap_top [expr {$cy2 + $oy}]
+
+set base [cell_get base]
+set y [net_track_y sram_wordline_boost BOOST]
+rect metal3 [expr {$boost_x - 0.25}] [expr {$plate_top - 0.5}] [expr {$boost_x + 0.25}] [expr {$y + 0.2}]
+rect metal2 [expr {$boost_x - 0.2}] [expr {$y - 0.14}] [expr {$boost_x + 0.2}] [expr {$y + 0.14}]
+square via2 $boost_x $y 0.28
+rect metal3 [expr {$boost_vb_x - 0.4}] [expr {$base - 0.4}] [expr {$boost_vb_x + 0.4}] $base
+square via3 $boost_vb_x [expr {$base - 0.2}] 0.32
+rect metal4 [expr {$boost_vb_x - 0.3}] [expr {$cap_top - 1.5}] [expr {$boost_vb_x + 0.3}] [expr {$base - 0.02}]
+
+# metal3 verticals of both cells
+set boost_verticals [dict create BOOST $boost_x]
 foreach strap [dict get $::cells sram_wordline_boost straps] {
     dict set boost_verticals {*}[lrange $strap 0 1]
 }
+set driver_verticals [dict create]
+foreach strap [dict get $::cells sram_wordline_driver straps] {
+    dict set driver_verticals {*}[lrange $strap 0 1]
+}
+
+# STEP strap, clear of the other driver verticals
 set driver_vss_x [dict get $driver_verticals VSS]
 foreach offset {1.2 -1.2 2.4 -2.4 3.6 -3.6} {
     set step_x [expr {$driver_vss_x + $offset}]
     set clear 1
-    foreach x [concat [dict values $driver_verticals] [dict values $boost_verticals]] {
+    foreach x [dict values $driver_verticals] {
         if {abs($x - $step_x) < 1.0} {set clear 0}
     }
     if {$clear} break
 }
 if {!$clear} {error "no room for the STEP strap"}
 dict set driver_verticals STEP $step_x
-dict set boost_verticals STEP $step_x
 
 # driver wiring
 
@@ -437,64 +483,11 @@ wire active 5
 wire CLAMP 6
 wire down 6
 wire STEP 7 $step_x $driver_vss_x
-wire WL 7 [expr {$driver_wlr_x + 0.6}]
-wire pass_gate 8
-wire back_set_mid 9
-wire pass_down_mid 9
+wire WL 7 [expr {$wl_end - 0.2}]
+wire pass_gate 9
+wire back_set_mid 8
+wire pass_down_mid 8
 finish_cell
-
-# boost wiring
-
-use_cell sram_wordline_boost
-wire WLR 0 $boost_wlr_x
-wire detect 1
-wire precharge_on 13
-wire VDDP 2
-wire VB 3
-wire wlr_high 3
-wire wlr_low 4
-wire STEP 5 $step_x
-wire VSS 6
-wire precharge_gate 7
-wire start_b 8
-wire BOOST 9 $boost_x
-wire lift_gate 10
-wire reengage_mid 11
-wire wlr_late 11
-wire start_mid 11
-wire lift_m1 11
-wire lift_m2 12
-wire precharge_off 12
-finish_cell
-
-# boost capacitor, VB on the top plate
-cellname create sram_wordline_boost_cap
-pushstack sram_wordline_boost_cap
-sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-    [dict create w $mim_w l $mim_l]]
-save
-popstack
-set rects [mag_rects sram_wordline_boost_cap.mag]
-lassign [bbox [dict get $rects metal3]] bx1 by1 bx2 by2
-lassign [bbox [dict get $rects mimcap]] cx1 cy1 cx2 cy2
-set ox [expr {$boost_wlr_x + 0.2 - $bx2}]
-set oy [expr {0.4 - $by1}]
-if {$cx1 + $ox > $boost_vb_x - 0.6 || $bx1 + $ox > $boost_x - 0.5} {
-    error "the VB strap or the BOOST riser misses the MIM"
-}
-box values 0 0 0 0
-getcell sram_wordline_boost_cap child 0 0 parent [u $ox] [u $oy]
-set plate_top [expr {$by2 + $oy}]
-set cap_top [expr {$cy2 + $oy}]
-
-set base [cell_get base]
-set y [net_track_y sram_wordline_boost BOOST]
-rect metal3 [expr {$boost_x - 0.25}] [expr {$plate_top - 0.5}] [expr {$boost_x + 0.25}] [expr {$y + 0.2}]
-rect metal2 [expr {$boost_x - 0.2}] [expr {$y - 0.14}] [expr {$boost_x + 0.2}] [expr {$y + 0.14}]
-square via2 $boost_x $y 0.28
-rect metal3 [expr {$boost_vb_x - 0.4}] [expr {$base - 0.4}] [expr {$boost_vb_x + 0.4}] $base
-square via3 $boost_vb_x [expr {$base - 0.2}] 0.32
-rect metal4 [expr {$boost_vb_x - 0.3}] [expr {$cap_top - 1.5}] [expr {$boost_vb_x + 0.3}] [expr {$base - 0.02}]
 
 # core, replica driver at the far end
 
@@ -504,11 +497,11 @@ check_apart [dict values $boost_verticals]
 # A strap that sits at another x in the boost than in the drivers jogs in the gap between
 # them, each at its own level, on metal4 unless the two places nearly meet.
 set jogs {}
-foreach net {VDDP VSS VB WLR} {
+foreach net {VDDP VSS VB} {
     if {abs([dict get $driver_verticals $net] - [dict get $boost_verticals $net]) > 1e-6} {lappend jogs $net}
 }
-foreach net {VDDP VSS VB WLR STEP} {
-    foreach other {VDDP VSS VB WLR STEP} {
+foreach net {VDDP VSS VB} {
+    foreach other [dict keys $boost_verticals] {
         set dx [expr {[dict get $driver_verticals $net] - [dict get $boost_verticals $other]}]
         if {$net ne $other && abs($dx) < 1.0} {error "$net and $other cross in the gap"}
     }
@@ -534,19 +527,14 @@ proc row_y {k net} {
 
 # rails across the gap
 set level [expr {$boost_height + 0.9}]
-set top_end [dict create VDDP [expr {$first_row + 0.1}] VSS [expr {$first_row + 0.1}] \
-    VB [expr {$first_row + 0.1}] WLR [expr {[row_y 16 WL] + 0.2}]]
-set bottom_end [dict create VDDP [expr {$boost_height - 0.1}] VSS [expr {$boost_height - 0.1}] \
-    VB [expr {$boost_height - 0.1}] WLR [expr {[net_track_y sram_wordline_boost WLR] - 0.2}]]
-foreach net {VDDP VSS VB WLR} {
-    set h [expr {$net eq "WLR" ? 0.2 : 0.4}]
+foreach net {VDDP VSS VB} {
     set xd [dict get $driver_verticals $net]
     set xb [dict get $boost_verticals $net]
     if {$net in $jogs} {
         set ylow [expr {$level - 0.3}]
         set yhigh [expr {$level + 0.3}]
         if {abs($xd - $xb) < 1.0} {
-            rect metal3 [expr {min($xd, $xb) - $h}] $ylow [expr {max($xd, $xb) + $h}] $yhigh
+            rect metal3 [expr {min($xd, $xb) - 0.4}] $ylow [expr {max($xd, $xb) + 0.4}] $yhigh
         } else {
             rect metal4 [expr {min($xd, $xb) - 0.3}] $ylow [expr {max($xd, $xb) + 0.3}] $yhigh
             square via3 $xd $level 0.32
@@ -557,33 +545,29 @@ foreach net {VDDP VSS VB WLR} {
         set ylow [expr {$boost_height - 0.1}]
         set yhigh [expr {$first_row + 0.1}]
     }
-    tag $net metal3 [expr {$xd - $h}] $ylow [expr {$xd + $h}] [dict get $top_end $net]
-    rect metal3 [expr {$xb - $h}] [dict get $bottom_end $net] [expr {$xb + $h}] $yhigh
+    tag $net metal3 [expr {$xd - 0.4}] $ylow [expr {$xd + 0.4}] [expr {$first_row + 0.1}]
+    rect metal3 [expr {$xb - 0.4}] [expr {$boost_height - 0.1}] [expr {$xb + 0.4}] $yhigh
 }
 
-# STEP from the boost up to the 16 rows; the replica's STEP track goes to VSS
-set y [net_track_y sram_wordline_boost STEP]
-tag STEP metal3 [expr {$step_x - 0.2}] [expr {$y - 0.2}] [expr {$step_x + 0.2}] [expr {[row_y 15 STEP] + 0.2}]
-set vias [list $step_x $y $driver_vss_x [row_y 16 STEP]]
+# STEP up the 16 rows; the replica's STEP track goes to VSS
+tag STEP metal3 [expr {$step_x - 0.2}] [expr {[row_y 0 STEP] - 0.2}] [expr {$step_x + 0.2}] \
+    [expr {[row_y 15 STEP] + 0.2}]
+set vias [list $driver_vss_x [row_y 16 STEP]]
 for {set k 0} {$k < 16} {incr k} {lappend vias $step_x [row_y $k STEP]}
 foreach {x y} $vias {
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.14}] [expr {$x + 0.2}] [expr {$y + 0.14}]
     square via2 $x $y 0.28
 }
 
-# replica wordline into the boost
-foreach {x y} [list $driver_wlr_x [row_y 16 WL] $boost_wlr_x [net_track_y sram_wordline_boost WLR]] {
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.14}] [expr {$x + 0.2}] [expr {$y + 0.14}]
-    square via2 $x $y 0.28
-}
-
 # port labels
-set wl_end [expr {$driver_wlr_x + 0.8}]
-for {set k 0} {$k < 16} {incr k} {
-    tag SELN$k metal2 0.1 [expr {[row_y $k SELN] - 0.13}] 0.6 [expr {[row_y $k SELN] + 0.13}]
-    tag WL$k metal2 [expr {$wl_end - 0.5}] [expr {[row_y $k WL] - 0.13}] $wl_end [expr {[row_y $k WL] + 0.13}]
+for {set k 0} {$k <= 16} {incr k} {
+    set name [expr {$k < 16 ? "WL$k" : "WLR"}]
+    tag $name metal2 [expr {$wl_end - 0.5}] [expr {[row_y $k WL] - 0.13}] $wl_end [expr {[row_y $k WL] + 0.13}]
+    set name [expr {$k < 16 ? "SELN$k" : "SELR"}]
+    tag $name metal2 0.1 [expr {[row_y $k SELN] - 0.13}] 0.6 [expr {[row_y $k SELN] + 0.13}]
 }
-tag SELR metal2 0.1 [expr {[row_y 16 SELN] - 0.13}] 0.6 [expr {[row_y 16 SELN] + 0.13}]
+set y [net_track_y sram_wordline_boost SELB]
+tag SELB metal2 0.1 [expr {$y - 0.13}] 0.6 [expr {$y + 0.13}]
 set x [dict get $driver_verticals CLAMP]
 tag CLAMP metal3 [expr {$x - 0.2}] $first_row [expr {$x + 0.2}] [expr {$first_row + 1.0}]
 tag BOOST metal3 [expr {$boost_x - 0.25}] [expr {$plate_top - 0.5}] [expr {$boost_x + 0.25}] $plate_top

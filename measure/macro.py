@@ -212,6 +212,41 @@ def restore_at_release(waves, edge, vdd):
     return split, level
 
 
+def step_down(waves, start, stop, address, vdd):
+    """STEP after the accessed row's peak, and the row's largest distance from VDDP from
+    STEP_SETTLE after STEP until WLEN falls. Both are None for a STEP that never came, and the
+    distance is NaN where WLEN falls within STEP_SETTLE of STEP."""
+    step = waves.cross("xdut.step", vdd / 2, start, stop, rising=True)
+    closing = waves.cross("xdut.wlen", vdd / 2, start + 1e-9, stop, rising=False)
+    if step is None or closing is None:
+        return None, None
+    inside = (waves.time >= start) & (waves.time <= closing)
+    peak_time = waves.time[inside][np.argmax(waves[f"xdut.wl{address}"][inside])]
+    if closing <= step + STEP_SETTLE:
+        return step - peak_time, float("nan")
+    held = waves.window(f"xdut.wl{address}", step + STEP_SETTLE, closing)
+    rail = waves.window("xdut.vddp", step + STEP_SETTLE, closing)
+    return step - peak_time, float(np.abs(held - rail).max())
+
+
+def split_at_plate(waves, vdd, start, stop):
+    """Largest |BL - BLB| over the columns as the plate rises through half swing, or None."""
+    plate = waves.cross("xdut.boost", vdd / 2, start, stop, rising=True)
+    if plate is None:
+        return None
+    return max(abs(waves.at(f"xdut.bl{bit}", plate) - waves.at(f"xdut.blb{bit}", plate)) for bit in range(BITS))
+
+
+def boost_at_release(waves, edge, vdd):
+    """VB's distance from VDDP and the plate's from VSS as the boost select falls through half the
+    supply at an access's edge, where the VB precharge lets go."""
+    start, stop = edge - PERIOD / 4, edge + PERIOD / 2
+    released = waves.cross("xdut.selb", vdd / 2, start, stop, rising=False)
+    if released is None:
+        raise MeasureError("the boost select did not fall at an access's edge")
+    return abs(waves.at("xdut.vb", released) - waves.at("xdut.vddp", released)), abs(waves.at("xdut.boost", released))
+
+
 def window_edges(waves, edge, vdd):
     """CLK rising to WLEN rising and CLK falling to WLEN falling, at half swing."""
     falling = falling_edge(waves, edge, vdd)
@@ -234,6 +269,7 @@ def read_write(waves, cycles, preset):
     access, boost, peak, unselected, sae_margin, step_margin, hold, split = [], [], [], [], [], [], [], []
     restore, margin, slowest = [], [], None
     race, precharge, split_at_release, level_at_release, write_enable, opening, closing_delay, setup = ([] for _ in range(8))
+    plate_split, vb_release, plate_release = [], [], []
 
     for index, address, expected in expected_reads(cycles, preset):
         edge = edges[index]
@@ -249,20 +285,8 @@ def read_write(waves, cycles, preset):
         boost.append(selected.max() - vdd)
         sae = waves.cross("xdut.sae", vdd / 2, start, stop, rising=True)
         plate = waves.cross("xdut.boost", vdd / 2, start, stop, rising=True)
-        step = waves.cross("xdut.step", vdd / 2, start, stop, rising=True)
-        closing = waves.cross("xdut.wlen", vdd / 2, start + 1e-9, stop, rising=False)
         sae_margin.append(sae - plate if sae is not None and plate is not None else None)
-        if step is not None and closing is not None:
-            inside = (waves.time >= start) & (waves.time <= closing)
-            peak_time = waves.time[inside][np.argmax(waves[f"xdut.wl{address}"][inside])]
-            step_margin.append(step - peak_time)
-            if closing > step + STEP_SETTLE:
-                held = waves.window(f"xdut.wl{address}", step + STEP_SETTLE, closing)
-                rail = waves.window("xdut.vddp", step + STEP_SETTLE, closing)
-                hold.append(np.abs(held - rail).max())
-        else:
-            step_margin.append(None)
-            hold.append(None)
+        plate_split.append(split_at_plate(waves, vdd, start, stop))
         if sae is not None:
             for bit in range(BITS):
                 sign = 1 if expected >> bit & 1 else -1
@@ -284,6 +308,9 @@ def read_write(waves, cycles, preset):
             race.append(raced)
         precharge.append(precharge_before_wordline(waves, edges[index], vdd))
         released = restore_at_release(waves, edges[index], vdd)
+        rails = boost_at_release(waves, edges[index], vdd)
+        vb_release.append(rails[0] * 1e3)
+        plate_release.append(rails[1] * 1e3)
         split_at_release.append(released[0])
         level_at_release.append(released[1])
         delays = window_edges(waves, edges[index], vdd)
@@ -295,6 +322,10 @@ def read_write(waves, cycles, preset):
         if cycle.op == "read":
             write_enable.append(max(waves.window(name, edges[index], edges[index] + PERIOD).max() for name in WRITE_ENABLES))
         unselected.append(max(waves.window(f"xdut.wl{row}", start, stop).max() for row in range(WORDS) if row != cycle.address))
+        margin_to_step, held = step_down(waves, start, stop, cycle.address, vdd)
+        step_margin.append(margin_to_step)
+        if held is None or not np.isnan(held):
+            hold.append(held)
 
     if not access or not boost:
         raise MeasureError("the run has no read whose data changed Q, so no access time")
@@ -306,6 +337,10 @@ def read_write(waves, cycles, preset):
     figures["peak_to_step_ns"] = worst(step_margin, 1e9, MISSING_NS)
     figures["step_hold_mv"] = max(value * 1e3 if value is not None else vdd * 1e3 for value in hold)
     figures["bl_split_min_mv"] = worst(split, 1e3, -vdd * 1e3)
+    figures["bl_split_max_mv"] = max(value * 1e3 if value is not None else vdd * 1e3 for value in split)
+    figures["split_at_plate_mv"] = max(value * 1e3 if value is not None else vdd * 1e3 for value in plate_split)
+    figures["vb_release_mv"] = vb_release
+    figures["plate_release_mv"] = plate_release
     figures["unselected_wl_max_mv"] = max(unselected) * 1e3
     figures["vb_low_mv"] = rail_low(waves, edges[2], vdd)
     figures["restore_after_wl_ns"] = worst(restore, 1e9, MISSING_NS)
@@ -416,7 +451,8 @@ def main(argv):
         print(f"measure.macro: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        for each in value if isinstance(value, list) else [value]:
+            print(f"{name} = {each:.6g}")
     return 0
 
 

@@ -102,6 +102,9 @@ def bench(corner):
                "read_energy_boost_held_pj": reference["read_energy_boost_held_pj"],
                "step_saving_pj": reference["step_saving_pj"],
                "step_saving_pct": reference["step_saving_pct"],
+               "write_energy_boost_held_pj": reference["write_energy_boost_held_pj"],
+               "write_step_saving_pj": reference["write_step_saving_pj"],
+               "write_step_saving_pct": reference["write_step_saving_pct"],
                "wake_ns": model["model_wake_ns"],
                "standby_ua": model["model_standby_ua"]}
     figures.update({f"model_{name}": value for name, value in values.items() if name != "vdd_v"})

@@ -132,12 +132,13 @@ def held_figures(waves, expected_vdd):
     read_edge = edges[READ_CYCLE]
     checked_read(waves, read_edge)
     check_held(waves, read_edge, vdd)
-    return {"read_energy_boost_held_pj": drawn_energy_pj(waves, read_edge, edges[READ_CYCLE + 1], vdd)}
+    return {"read_energy_boost_held_pj": drawn_energy_pj(waves, read_edge, edges[READ_CYCLE + 1], vdd),
+            "write_energy_boost_held_pj": drawn_energy_pj(waves, edges[WRITE_CYCLE], read_edge, vdd)}
 
 
-def step_saving(stepped_pj, held_pj):
-    """Read energy that the step-down saves, against the read with the wordline held boosted."""
-    return {"step_saving_pj": held_pj - stepped_pj, "step_saving_pct": 100 * (held_pj - stepped_pj) / held_pj}
+def step_saving(stepped_pj, held_pj, prefix=""):
+    """Energy of an access that the step-down saves, against the access with the wordline held boosted."""
+    return {f"{prefix}step_saving_pj": held_pj - stepped_pj, f"{prefix}step_saving_pct": 100 * (held_pj - stepped_pj) / held_pj}
 
 
 # deck and run
@@ -173,6 +174,7 @@ def transistor_reference(corner):
     held = simulate(corner, HELD, replace={"sram16x16": step_held_top(corner.folder)})
     found.update(held_figures(held, corner.vdd))
     found.update(step_saving(found["read_energy_pj"], found["read_energy_boost_held_pj"]))
+    found.update(step_saving(found["write_energy_pj"], found["write_energy_boost_held_pj"], "write_"))
     return found
 
 

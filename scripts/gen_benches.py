@@ -144,7 +144,7 @@ def saves(detail=True, cells=False, extra=()):
     if detail:
         names += [f"xdut.wl{row}" for row in range(WORDS)]
         names += [f"xdut.bl{bit}" for bit in range(BITS)] + [f"xdut.blb{bit}" for bit in range(BITS)]
-        names += ["xdut.wlr", "xdut.sae", "xdut.step", "xdut.boost", "xdut.wlen", "xdut.pren"]
+        names += ["xdut.wlr", "xdut.sae", "xdut.step", "xdut.boost", "xdut.wlen", "xdut.pren", "xdut.selb"]
         names += [f"xdut.xdec.predecode_{half}{line}" for half in ("low", "high") for line in range(4)]
         names += ["cen", "wen", *[f"a{bit}" for bit in range(4)], "d0", *[f"xdut.db{bit}" for bit in range(BITS)]]
         names += ["xdut.xwd0.enable", "xdut.xwd15.enable", "xdut.enq"]

@@ -116,8 +116,8 @@ def access_deck():
     lines.append("xhdr HDRN vdd_periphery VDDP 0 sram_header")
     lines += ["", "* rows"]
     lines += instance("xdec", bus("AB", 4) + bus("ABN", 4) + ["WLEN", *selects, "VDDP", "0"], "sram_row_decoder")
-    lines += instance("xwl", selects + ["SELR", "STEP", "CLAMP", "WLR", *wordlines, "BOOST", "VB", "VDDP", "0"], "sram_wordline")
-    lines.append("xrep PREN WLEN RD BOOST WLR SELR SAE STEP VDDP 0 sram_replica")
+    lines += instance("xwl", selects + ["SELR", "SELB", "STEP", "CLAMP", "WLR", *wordlines, "BOOST", "VB", "VDDP", "0"], "sram_wordline")
+    lines.append("xrep PREN WLEN RD BOOST WLR SELR SELB SAE STEP VDDP 0 sram_replica")
     lines += ["", "* array"]
     lines += instance("xarray", bus("BL", COLUMNS) + bus("BLB", COLUMNS) + wordlines + ["vdd_array", "0"], "sram_array")
     lines += ["", "* columns and outputs"]

@@ -20,6 +20,7 @@ class Builder:
             self.waves["clk"][(self.time >= edge) & (self.time < edge + PERIOD / 2)] = VDD
         names = [f"q{bit}" for bit in range(BITS)] + [f"xdut.wl{row}" for row in range(WORDS)]
         names += ["xdut.sae", "xdut.step", "xdut.wlen", "xdut.boost", "xdut.wlr", "xdut.pren", "sleep"]
+        self.waves["xdut.selb"] = np.full_like(self.time, VDD)
         names += macro.PREDECODE + macro.WRITE_DATA + macro.INPUTS + macro.WRITE_ENABLES
         for name in names:
             self.waves[name] = np.zeros_like(self.time)
@@ -35,11 +36,15 @@ class Builder:
 
     def access(self, index, address, expected=None, access_ns=5.0, boost=0.5, split=0.15, step=True,
                plate_ns=3.0, sae_ns=3.5, step_ns=4.0, vb_dip=0.05, restore_ns=12.0, predecode_ns=0.8,
-               predecode_off_ns=11.2, pren_ns=0.5, setup_ns=2.0, droop=0.0, write_enable=0.0, wlen_off_ns=10.7):
+               predecode_off_ns=11.2, pren_ns=0.5, setup_ns=2.0, droop=0.0, write_enable=0.0, wlen_off_ns=10.7,
+               vb_left=0.0, plate_left=0.0):
         edge = schedule.edge_time(index)
         at = lambda ns: edge + ns * 1e-9  # noqa: E731
         wl = f"xdut.wl{address}"
         self.level("xdut.wlen", at(1.5), at(wlen_off_ns), VDD)
+        self.level("xdut.selb", at(1.6), at(wlen_off_ns + 0.1), 0)
+        self.level("xdut.vb", at(1.0), at(1.7), VDD + vb_left)
+        self.level("xdut.boost", at(1.0), at(1.7), plate_left)
         self.level("xdut.pren", at(pren_ns), at(restore_ns), VDD)
         self.level(f"xdut.xdec.predecode_low{address % 4}", at(predecode_ns), at(predecode_off_ns), VDD)
         self.level(f"xdut.xdec.predecode_high{address // 4}", at(predecode_ns), at(predecode_off_ns), VDD)
@@ -54,6 +59,8 @@ class Builder:
         self.level("xdut.vb", at(plate_ns), at(10.8), VDD + boost)
         self.level("xdut.vb", at(10.8), at(11.5), VDD - vb_dip)
         if expected is None:
+            if step:
+                self.level("xdut.step", at(step_ns), at(10.8), VDD)
             return
         self.level("xdut.sae", at(sae_ns), at(10.8), VDD)
         if step:
@@ -91,6 +98,10 @@ def test_known_read_figures():
     assert figures["boost_to_sae_ns"] == pytest.approx(0.5, abs=0.02)
     assert figures["peak_to_step_ns"] == pytest.approx(1.0, abs=0.02)
     assert figures["bl_split_min_mv"] == pytest.approx(150, abs=2)
+    assert figures["bl_split_max_mv"] == pytest.approx(150, abs=2)
+    assert figures["split_at_plate_mv"] == pytest.approx(100, abs=2)
+    assert figures["vb_release_mv"] == pytest.approx([0, 0], abs=0.1)
+    assert figures["plate_release_mv"] == pytest.approx([0, 0], abs=0.1)
     assert figures["vb_low_mv"] == pytest.approx(-50, abs=1)
     assert figures["step_hold_mv"] == pytest.approx(0, abs=1)
     assert figures["unselected_wl_max_mv"] == pytest.approx(0, abs=1)
@@ -209,6 +220,66 @@ def test_lowest_boost_and_highest_peak(order):
 def test_smallest_split(order):
     builder, cycles, preset = two_reads({"split": order[0]}, {"split": order[1]})
     assert macro.read_write(builder.raw(), cycles, preset)["bl_split_min_mv"] == pytest.approx(100, abs=2)
+
+
+@pytest.mark.parametrize("order", [(0.1, 0.2), (0.2, 0.1)])
+def test_largest_split(order):
+    builder, cycles, preset = two_reads({"split": order[0]}, {"split": order[1]})
+    assert macro.read_write(builder.raw(), cycles, preset)["bl_split_max_mv"] == pytest.approx(200, abs=2)
+
+
+@pytest.mark.parametrize("order", [(2.5, 3.25), (3.25, 2.5)])
+def test_largest_split_at_the_plate(order):
+    # The split ramps from 2.0 ns to 150 mV at SAE (3.5 ns): 50 mV at 2.5 ns, 125 mV at 3.25 ns.
+    builder, cycles, preset = two_reads({"plate_ns": order[0]}, {"plate_ns": order[1]})
+    assert macro.read_write(builder.raw(), cycles, preset)["split_at_plate_mv"] == pytest.approx(125, abs=2)
+
+
+def test_plate_that_never_rises_counts_the_whole_supply():
+    builder, cycles, preset = two_reads({}, {})
+    edge = schedule.edge_time(3)
+    builder.level("xdut.boost", edge, edge + PERIOD, 0)
+    assert macro.read_write(builder.raw(), cycles, preset)["split_at_plate_mv"] == pytest.approx(VDD * 1e3)
+
+
+@pytest.mark.parametrize("order", [(0.03, -0.01), (-0.01, 0.03)])
+def test_vb_and_plate_at_each_release(order):
+    builder, cycles, preset = two_reads({"vb_left": order[0], "plate_left": 0.02}, {"vb_left": order[1]})
+    figures = macro.read_write(builder.raw(), cycles, preset)
+    assert figures["vb_release_mv"] == pytest.approx([abs(order[0]) * 1e3, abs(order[1]) * 1e3], abs=0.1)
+    assert figures["plate_release_mv"] == pytest.approx([20, 0], abs=0.1)
+
+
+def test_boost_select_that_never_falls_fails():
+    builder, cycles, preset = two_reads({}, {})
+    edge = schedule.edge_time(2)
+    builder.level("xdut.selb", edge, edge + PERIOD, VDD)
+    with pytest.raises(macro.MeasureError):
+        macro.read_write(builder.raw(), cycles, preset)
+
+
+def write_then_read(write, read):
+    cycles = [Cycle(), Cycle(), Cycle("write", 3, 0x1234), Cycle("read", 0), Cycle()]
+    preset = [schedule.checkerboard(word) for word in range(WORDS)]
+    builder = Builder(cycles)
+    builder.q_from(0, schedule.inverse(preset[0]))
+    builder.access(2, 3, **write)
+    builder.access(3, 0, preset[0], **read)
+    return builder, cycles, preset
+
+
+@pytest.mark.parametrize("order", [(3.5, 4.0), (4.0, 3.5)])
+def test_write_step_counts_with_the_reads(order):
+    # The row peaks as the plate rises (3.0 ns), so STEP at 3.5 ns leaves 0.5 ns.
+    builder, cycles, preset = write_then_read({"step_ns": order[0]}, {"step_ns": order[1]})
+    assert macro.read_write(builder.raw(), cycles, preset)["peak_to_step_ns"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_write_without_step_fails_the_step_rows():
+    builder, cycles, preset = write_then_read({"step": False}, {})
+    figures = macro.read_write(builder.raw(), cycles, preset)
+    assert figures["peak_to_step_ns"] == pytest.approx(macro.MISSING_NS)
+    assert figures["step_hold_mv"] == pytest.approx(VDD * 1e3)
 
 
 def test_sae_before_boost_is_negative():

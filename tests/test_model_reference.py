@@ -20,7 +20,7 @@ def run(held=False, access_ns=5.0, currents=(200e-6, 100e-6, 300e-6)):
     the cycle, so a window taken from the falling edges would see other charge."""
     builder = Builder(reference.cycles())
     builder.q_from(0, reference.q_preset())
-    builder.access(reference.WRITE_CYCLE, reference.ADDRESS)
+    builder.access(reference.WRITE_CYCLE, reference.ADDRESS, step=not held)
     builder.access(reference.READ_CYCLE, reference.ADDRESS, reference.WORD, access_ns=access_ns, step=not held)
     supply = np.full_like(builder.time, -LEAK)
     for index, current in zip(range(reference.WRITE_CYCLE, reference.READ_CYCLE + 2), currents):
@@ -68,9 +68,18 @@ def test_step_saving_keeps_its_sign(energies):
     assert saving["step_saving_pct"] == pytest.approx(100 * (held - stepped) / held)
 
 
+@pytest.mark.parametrize("energies", [(0.8, 1.0), (1.0, 0.8)])
+def test_write_step_saving_has_its_own_names(energies):
+    stepped, held = energies
+    saving = reference.step_saving(stepped, held, "write_")
+    assert saving == pytest.approx({"write_step_saving_pj": held - stepped,
+                                    "write_step_saving_pct": 100 * (held - stepped) / held})
+
+
 def test_held_read():
     found = reference.held_figures(run(held=True, currents=(200e-6, 150e-6, 300e-6)).raw(), VDD)
     assert found["read_energy_boost_held_pj"] == pytest.approx(energy_pj(150e-6), rel=0.01)
+    assert found["write_energy_boost_held_pj"] == pytest.approx(energy_pj(200e-6), rel=0.01)
 
 
 def test_held_run_whose_step_rose_fails():
@@ -139,7 +148,7 @@ def test_checked_in_deck_is_current(name, make):
 
 def test_step_held_patch_applies_to_the_top(tmp_path):
     top = reference.step_held_top(tmp_path).read_text()
-    assert "xrep PREN WLEN RD BOOST WLR SELR SAE STEP_OPEN VDDP VSS sram_replica" in top
+    assert "xrep PREN WLEN RD BOOST WLR SELR SELB SAE STEP_OPEN VDDP VSS sram_replica" in top
     assert "rstep_held STEP VSS 1" in top
 
 
