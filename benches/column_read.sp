@@ -493,8 +493,9 @@ cw_wl10 WL10 0 16f
 + v(SON3) v(Q3) v(BL4) v(BLB4) v(SO4) v(SON4) v(Q4) v(xcell5_0.q) v(xcell5_1.q) v(xcell5_2.q)
 + v(xcell5_3.q) v(xcell5_4.q) v(xcell10_0.q) v(xcell10_1.q) v(xcell10_2.q) v(xcell10_3.q)
 + v(xcell10_4.q)
-* A 50 ps step moved SAE by 5 ps and the split by 1 mV against 20 ps, at half the run time.
-.tran 20p {t_end} 0 50p
+* A 100 ps step moved SAE by about 20 ps against 20 ps, at a third of the run time; the split at SAE
+* is hundreds of mV, so the reads do not hang on it.
+.tran 20p {t_end} 0 100p
 
 .control
 run

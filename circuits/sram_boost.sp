@@ -20,7 +20,7 @@ Xrelease_na release_b window VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 
 Xrelease_nb release_b window_late VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds through the close
 Xgate_p precharge_gate release_b VB VB sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ precharge gate up before the plate moves, then follows VB
 Xgate_n precharge_gate release_b VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ precharge back on at the close
-Xprecharge VB precharge_gate VDDP VB sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ holds VB as the plate falls, wider costs boost through its gate
+Xprecharge VB precharge_gate VDDP VB sky130_fd_pr__pfet_01v8 W=28 L=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ holds VB as the plate falls, wider costs boost through its gate
 
 * bottom plate, up with the window, down at its close
 Xstart_p start_b window VDDP VDDP sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ close, the pull-down sets the plate's fall

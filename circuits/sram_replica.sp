@@ -6,7 +6,7 @@ Xwindow_n SELR WLEN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0
 Xwindow_p SELR WLEN VDDP VDDP sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as strong as the row NAND3
 
 * boost select, a second copy of the row NAND3 that starts the plate and releases VB
-Xboost_window_n SELB WLEN VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the row NAND3's stack, so the plate reaches half swing with the row
+Xboost_window_n SELB WLEN VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three times the row NAND3's stack, so the plate reaches half swing ahead of the row
 Xboost_window_p SELB WLEN VDDP VDDP sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as strong as the row NAND3
 
 * replica wordline load, the gates of a real row

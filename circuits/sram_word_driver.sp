@@ -15,8 +15,8 @@ Xrelease_p release pass_gate VB VB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12
 * pass gate
 Xpass_up pass_gate release VB VB sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pass gate to VB at deselect
 Xpass_off pass_gate back_gate VB VB sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pass gate to VB at step, once the pull-back is on
-Xpass_down_a pass_gate select pass_down_mid VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stacked pair opens the pass device
-Xpass_down_b pass_down_mid back_gate VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lets go as the pull-back turns on
+Xpass_down_a pass_gate select pass_down_mid VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked pair opens the pass device against pass_up, whose source may already be boosted
+Xpass_down_b pass_down_mid back_gate VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lets go as the pull-back turns on
 
 * pull-back gate
 Xback_restore VDDP idle back_gate VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts a stepped gate at deselect, the pair finishes it

@@ -42,14 +42,12 @@ block's shortest benches there once, outside CI:
 ss_cold is the sign-off corner itself and stands here as the MIM-low half of the ss pair. At
 each case we ran the wordline core's own bench, the read SNM and the sense amplifier offset
 (30 mismatch samples each), the column read with mismatch (30 samples) and the standby bench.
-The whole macro (macro_rw, the checkerboard and its inverse) ran at ff_hot_low_supply.
-
-All of it was made by ``make crossings`` on commit 2640ae7, with the wordline core extracted
-from its drawn layout (capacitance only) and every other block from its schematic. That commit's
-macro_rw deck left ngspice at its trtol of 1. The sign-off bench now sets 2 (design review, CPU
-time). The boost chain, the replica, the window driver with its predecode margin and the output
-latch changed after that commit (third access attempt in Design failures), and the crossings
-were not run again on them.
+All of it was made by ``make crossings`` on commit 929f488, with the wordline core extracted from
+its drawn layout (capacitance only) and every other block from its schematic. The whole macro
+(macro_rw) at ff_hot_low_supply did not finish: its run was killed when the machine ran out of
+memory beside other runs, and it was not repeated. After this run the word driver's pass-gate
+pull-down went from 3 um to 6 um (Design failures, wrong reads with the row behind a boosted
+VB), and the crossings were not run again on it.
 
 Rows of the specification and the project
 -----------------------------------------
@@ -66,37 +64,44 @@ Rows of the specification and the project
      - sf_hot_high_supply
    * - read_snm, worst of 30 (mV)
      - at least 40
-     - 168.0
-     - 152.4
-     - 166.6
-     - 178.8
-     - 201.6
+     - 164.7
+     - 150.3
+     - 175.2
+     - 181.9
+     - 202.3
    * - sense_offset, sigma of 30 (mV)
      - at most 15
-     - 10.2
-     - 10.2
+     - 10.1
+     - 10.1
      - 11.0
-     - 11.1
+     - 11.3
      - 10.7
-   * - weak_cell_read, wrong reads in 30 samples
+   * - weak_cell_read, samples with a wrong read, of 30
      - 0
      - 0
      - 0
      - 0
+     - 3, missed
      - 0
-     - 0
+   * - column read, smallest and largest split at SAE (mV)
+     -
+     - 720, 1178
+     - 845, 1178
+     - 226, 1107
+     - -8, 1183
+     - 708, 1213
    * - standby (uA)
      - at most 3
-     - 0.0014
-     - 0.0014
-     - 1.20
-     - 0.028
-     - 0.073
+     - 0.0049
+     - 0.0049
+     - 1.33
+     - 0.052
+     - 0.092
    * - standby_stretch (uA)
      - at most 1
      - met
      - met
-     - 1.20, missed
+     - 1.33, missed
      - met
      - met
    * - standby_array_state, unresolved cells
@@ -106,12 +111,18 @@ Rows of the specification and the project
      - 0
      - 0
      - 0
+   * - sleep_inputs_held (mV)
+     - at most 50
+     - 2.2
+     - 2.2
+     - 4.7
+     - 2.8
+     - 4.7
 
-At 0 C the array leaks only about 1.4 nA, and signoff first took that standby figure for one
-printed in the wrong unit and left the row unmeasured. The standby bench is now declared as
-printing uA, and a rerun of that bench alone at ss_cold and ss_cold_mim_high (``signoff sim
-crossings/sram16x16.toml standby --corner CASE``) met both standby rows. The stretch miss at
-ff_hot_low_supply is the same leakage that misses the stretch at ff_hot in sign-off.
+The three wrong samples at fs_cold_low_supply are the late row of the Design failures entry: the
+selected row opened up to 0.8 ns behind the replica wordline, so SAE came before its bitlines
+had moved. The stretch miss at ff_hot_low_supply is the same leakage that misses the stretch at
+ff_hot in sign-off.
 
 Wordline core
 -------------
@@ -131,127 +142,80 @@ are held here against the limits of the macro's rows on the same quantity.
      - sf_hot_high_supply
    * - wl_boost_mv (core_boost)
      - at least 300
-     - 310
-     - 316
-     - 433
-     - 401
-     - 440
+     - 391
+     - 464
+     - 434
+     - 295, missed
+     - 474
    * - vmax_v, largest voltage across a VB-domain device (device_voltage)
      - at most 1.95
-     - 1.63
-     - 1.68
-     - 1.71
-     - 1.70
-     - 1.85
+     - 1.73
+     - 1.81
+     - 1.73
+     - 1.75
+     - 1.87
+   * - split_at_plate_mv (core_plate_leads)
+     - at most 50
+     - 0.05
+     - 0.12
+     - 0.06
+     - 0.01
+     - 0.19
+   * - vb_release_mv, plate_release_mv (core_vb_restored, core_plate_restored)
+     - at most 20
+     - 3.3, 2.3
+     - 6.2, 5.5
+     - 0.6, 0.2
+     - 1.1, 1.1
+     - 0.4, 0.4
    * - unselected_wl_max_mv (unselected_wordline)
      - at most 100
-     - 7.5
-     - 7.8
-     - 14.1
-     - 11.3
-     - 13.8
+     - 7.7
+     - 8.0
+     - 16.1
+     - 13.7
+     - 14.6
    * - bl_split_mv at SAE (bitline_signal)
-     - at least 90
-     - 1178
-     - 1179
+     - at least 170
      - 1174
-     - 1179
-     - 1304
+     - 1177
+     - 921
+     - 1170
+     - 1145
    * - t_sae_minus_boost_ns (boost_before_sae)
      - at least 0
-     - 0.60
-     - 0.63
-     - 0.30
-     - 0.42
-     - 0.28
+     - 1.29
+     - 1.25
+     - 0.64
+     - 1.96
+     - 0.54
    * - step_hold_mv (step_hold)
      - at most 50
-     - 320
-     - 389
-     - 38.8
-     - 249
-     - 20.6
+     - 296, missed
+     - 363, missed
+     - 10.9
+     - 67.0, missed
+     - 9.9
    * - t_step_minus_peak_ns (peak_before_step)
      - at least 0
-     - -0.066
-     - -0.058
-     - -0.004
-     - -0.035
-     - -0.013
+     - 1.23
+     - 1.21
+     - -0.008, missed
+     - 1.51
+     - -0.004, missed
    * - vb_low_mv (vb_undershoot)
      - at least -100
-     - -123
-     - -175
      - -75
-     - -76
-     - -84
+     - -74
+     - -70
+     - -70
+     - -81
 
-Every case keeps the boost, the device voltage, the unselected rows, the split and the order of
-plate and SAE. The three step-down figures miss in the same way as in sign-off, where their rows
-are open after three attempts, and the crossings make them worse. With the MIM high at ss the
-larger capacitor pulls VB further down as the plate falls (-175 mV), and the wordline is 389 mV
-above VDDP after STEP. fs at 1.14 V and 0 C leaves the wordline 249 mV high. As at ss_cold and
-sf_cold, the low supply at 0 C is what slows the pull-back. These cases are listed in
-``signoff/pending`` under crossings-step-down.
-
-Whole macro at ff_hot_low_supply
---------------------------------
-
-Every bit of the checkerboard and its inverse was read back (function, 0 bit errors). The rows
-of macro_rw at ff_hot_low_supply:
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - limit
-     - figure
-     - status
-   * - access (ns)
-     - at most 10
-     - 4.61
-     - met (stretch of 6 ns met too)
-   * - wordline_boost (mV)
-     - at least 300
-     - 428
-     - met
-   * - wordline_peak and device_voltage (V)
-     - at most 1.95
-     - 1.604
-     - met
-   * - bitline_signal (mV)
-     - at least 90
-     - 1152
-     - met
-   * - boost_before_sae (ns)
-     - at least 0
-     - 0.31
-     - met
-   * - unselected_wordline (mV)
-     - at most 100
-     - 14.7
-     - met
-   * - restore_after_wordline (ns)
-     - at least 0
-     - 0.69
-     - met
-   * - predecode_margin (ns)
-     - at least 0.2
-     - 0.30
-     - met
-   * - vb_undershoot (mV)
-     - at least -100
-     - -73.8
-     - met
-   * - step_hold (mV)
-     - at most 50
-     - 52.4
-     - missed
-   * - peak_before_step (ns)
-     - at least 0
-     - -0.028
-     - missed
-
-The two misses belong to the open step-down rows and are listed under crossings-step-down. At
-ff_hot in sign-off step_hold is 5 mV, so the lower supply alone costs about 47 mV of settling.
-``make crossings`` exits with an error, because these rows and the standby stretch are missed.
+Every case keeps the device voltage, the unselected rows, the plate ahead of the bitlines, the
+release levels, the split and the order of plate and SAE. With fs at 1.14 V and 0 C the boost is
+295 mV, 5 mV under core_boost's limit, because the plate there leads the row by the most and
+the row charges from the capacitor alone. The step-down misses as at the slow sign-off corners,
+worst with the MIM high at ss (363 mV 0.3 ns after STEP), and at the two hot cases the STEP edge
+lifts the wordline by a few mV just after its flat peak. VB no longer undershoots at any case.
+These misses are listed in ``signoff/pending`` (crossings-step-down, crossings-core-boost,
+crossings-weak-read and crossings-macro).

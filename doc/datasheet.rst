@@ -9,7 +9,11 @@ periphery off behind a PMOS header while the 6T array, on the always-on rail, ke
 
 Every figure below names its source: the whole macro at transistor level with the wordline core
 extracted from its layout, a schematic bench, the sequencer's flow, or the timed model. Unless a
-figure says otherwise it comes from the sign-off run that the README names.
+figure says otherwise it comes from the runs of commit 929f488 that the README names. The word
+driver's pass-gate pull-down, the boost select and the VB precharge were widened after those
+runs (Design failures). Short runs at ss_cold, sf_cold and fs_hot shortened the access by 0.13 ns
+(ss_cold) to 0.44 ns (fs_hot) and moved the boost to 364 mV (ss_cold), 429 mV (sf_cold) and
+381 mV (fs_hot).
 
 Pins
 ----
@@ -127,16 +131,16 @@ sleep state machine and changes at the falling edge in the benches.
      - 4.1
      - 3.1
    * - last predecode line to WLEN at that setup (ns)
-     - 1.63
-     - 0.86
+     - 1.64
+     - 0.87
      - 1.93
-     - 0.56
+     - 0.59
      - 1.77
    * - CLK rising to WLEN rising (ns)
      - 0.73
-     - 1.32
+     - 1.33
      - 0.48
-     - 1.16
+     - 1.17
      - 0.60
    * - CLK falling to WLEN falling (ns)
      - 0.78
@@ -145,11 +149,11 @@ sleep state machine and changes at the falling edge in the benches.
      - 1.26
      - 0.63
    * - closed row to the next address or data (ns)
-     - 1.26
-     - 2.41
-     - 0.77
-     - 2.21
-     - 1.00
+     - 1.79
+     - 3.34
+     - 1.10
+     - 3.00
+     - 1.43
 
 Hold comes from the timing report of the routed sequencer (sky130_fd_sc_hd, 5% derate): the pins
 must hold for 2.97 ns after CLK rising at ss_n40C_1v28 and 0.54 ns at ff_n40C_1v56. Most of it is
@@ -176,11 +180,11 @@ the checkerboard run (whole macro, extracted core).
      - fs_hot
      - limit
    * - access, CLK to Q (ns)
-     - 3.65
-     - 7.23
-     - 2.36
-     - 6.36
-     - 3.02
+     - 2.75
+     - 5.11
+     - 1.81
+     - 4.41
+     - 2.74
      - 10
    * - cycle (ns)
      - 20
@@ -201,33 +205,33 @@ edge), whole macro with the extracted core:
      - ss_cold
    * - WLEN at half swing
      - 0.73
-     - 1.32
-   * - selected wordline at 90% of VDDP
-     - 1.85
-     - 3.78
+     - 1.33
    * - bottom plate at half swing
-     - 2.91
-     - 5.78
+     - 1.55
+     - 2.90
+   * - selected wordline at 90% of VDDP
+     - 1.74
+     - 3.07
    * - SAE at half swing
-     - 3.19
-     - 6.31
-   * - STEP at half swing
-     - 3.62
-     - 7.13
+     - 2.28
+     - 4.18
    * - last Q bit at half swing
-     - 3.65
-     - 7.23
+     - 2.75
+     - 5.11
+   * - STEP at half swing
+     - 2.83
+     - 5.21
    * - wordline below 10% of VDD, from CLK falling
-     - 1.98
-     - 3.55
+     - 2.03
+     - 3.64
    * - every bitline back above 90% of VDDP, from CLK falling
-     - 4.80
-     - 9.13
+     - 4.63
+     - 8.61
 
-At ss_cold the window opens 1.3 ns after CLK. The rest of the access is the wordline's rise
-through the drawn core (2.5 ns), the wait for the bottom plate (2.0 ns) and the sense amplifier
-and output latch. The bitlines are restored within the low half at every corner, 9.13 ns after
-CLK falls at ss_cold.
+At ss_cold the window opens 1.33 ns after CLK. The plate reaches half swing as the selected
+wordline rises, before its 90% point, and SAE follows the replica's trip 4.18 ns after CLK. Q is
+out before STEP steps the row down. The bitlines are restored within the low half at every
+corner, 8.61 ns after CLK falls at ss_cold.
 
 .. image:: access_tt.png
 
@@ -251,39 +255,41 @@ extracted core). The read moves every Q bit.
      - fs_hot
      - limit
    * - read energy (pJ)
-     - 9.07
-     - 7.57
-     - 10.61
-     - 7.48
-     - 10.55
+     - 9.02
+     - 7.79
+     - 10.56
+     - 7.70
+     - 11.01
      -
    * - write energy (pJ)
-     - 5.89
-     - 4.03
-     - 7.21
-     - 4.11
-     - 7.17
+     - 6.74
+     - 5.62
+     - 8.22
+     - 5.62
+     - 8.50
      -
    * - average current, read and write in turn at 50 MHz (uA)
-     - 319
+     - 333
      -
      -
      -
      -
      - 400
    * - wake, SLEEP low to the first correct read (ns)
-     - 53.7
-     - 57.0
-     - 52.4
-     - 56.1
-     - 53.0
+     - 52.8
+     - 55.2
+     - 51.8
+     - 54.4
+     - 52.8
      - 100
 
 Standby is specified asleep with CLK held low and every input static. It holds the whole macro:
 the transistors of every block and the routed sequencer's gates, the latter simulated from the
-flow's netlist on the kit's sky130_fd_sc_hd transistor netlists (0.0043 uA at 70 C). The figures
+flow's netlist on the kit's sky130_fd_sc_hd transistor netlists (0.0031 uA at 70 C). The figures
 at 0 C and 27 C are ``signoff sim`` runs of the standby bench at the ff_hot corner with the
-temperature moved (``make standby-temperature``), on the same circuit.
+temperature moved (``make standby-temperature``) on commit b913e41, before the boost moved to the
+front of the read. They were not run again: the boost generator sits on VDDP, behind the header
+that is off asleep, and the 70 C figures of both commits agree to 0.01 uA.
 
 .. list-table::
    :header-rows: 1
@@ -314,10 +320,15 @@ block stay within 5.4 mV.
 Boost and step-down
 -------------------
 
-The boost generator precharges its node VB to VDDP between accesses. During a read, a replica
-wordline times the bottom plate of the MIM capacitor, the plate rises, and VB with the selected
-wordline is lifted above VDDP. Once SAE has fired, STEP returns the wordline to VDDP through a
-PMOS pull-back for the rest of the window. Figures are the whole macro with the extracted core.
+The boost generator precharges its node VB to VDDP between accesses. The window edge reaches it
+through SELB, a copy of a row select that the replica makes from WLEN, so the VB precharge lets
+go and the bottom plate of the MIM capacitor rises while the selected row's pass device opens.
+The wordline rises straight into the boosted level, and the bitlines develop with the boosted
+cell current from the start. SAE waits for the replica's trip, the read qualifier and the plate.
+Once SAE has fired, or in a write once the replica has tripped with the plate up, STEP returns
+the wordline to VDDP through a PMOS pull-back for the rest of the window. The plate falls at the
+window's close and the precharge takes VB back two stages later. Figures are the whole macro with
+the extracted core (``signoff sim`` runs of macro_rw and of the model bench on commit 929f488).
 
 .. list-table::
    :header-rows: 1
@@ -330,38 +341,115 @@ PMOS pull-back for the rest of the window. Figures are the whole macro with the 
      - fs_hot
      - limit
    * - wordline boost above VDD (mV)
-     - 439
-     - 366
-     - 491
-     - 391
-     - 459
+     - 436
+     - 386
+     - 478
+     - 447
+     - 325
      - at least 300
    * - wordline peak (V)
-     - 1.682
-     - 1.560
-     - 1.783
+     - 1.646
+     - 1.537
+     - 1.749
      - 1.596
-     - 1.759
+     - 1.613
      - at most 1.95
+   * - largest split as the plate passes half swing (mV)
+     - 0.6
+     - 1.6
+     - 0.5
+     - 35.1
+     - 0.5
+     - at most 50
+   * - split at SAE, smallest and largest (mV)
+     - 1056, 1124
+     - 1146, 1164
+     - 925, 958
+     - 1162, 1170
+     - 468, 540
+     - at least 170
+   * - VB from VDDP and the plate from VSS at the worst release (mV)
+     - 0.9, 0.9
+     - 6.2, 5.1
+     - 1.1, 0.8
+     - 5.9, 3.1
+     - 1.1, 0.9
+     - at most 20
+   * - lowest VB minus VDDP (mV)
+     - -76
+     - -73
+     - -79
+     - -89
+     - -72
+     - at least -100
+   * - wordline from VDDP 0.3 ns after STEP (mV)
+     - 29
+     - 310
+     - 1
+     - 251
+     - 3
+     - at most 50
    * - read energy with the wordline held boosted (pJ)
-     - 8.47
-     - 7.34
-     - 9.89
-     - 7.25
-     - 9.91
+     - 8.35
+     - 7.22
+     - 9.78
+     - 7.10
+     - 10.12
      -
    * - read energy saved by the step-down (%)
-     - -7.0
-     - -3.1
-     - -7.3
-     - -3.2
-     - -6.5
+     - -8.0
+     - -7.9
+     - -8.0
+     - -8.3
+     - -8.9
+     -
+   * - write energy saved by the step-down (%)
+     - -11.7
+     - -11.9
+     - -11.1
+     - -12.7
+     - -10.4
      -
 
 The held figures come from the same transistor run on a copy of the macro in which STEP never
-reaches the core, so the wordline stays boosted until WLEN falls. The step-down costs read energy
-in this design, at every corner. The difference was not broken down by node. The step-down still
-ends the boosted stress on the selected row's cells early in the window.
+reaches the core, so the wordline stays boosted until WLEN falls. The step-down costs energy in
+this design, in reads and in writes: every STEP edge switches the set pairs of all 16 drivers
+and the 96 um STEP driver, while the stepped row only returns its boost charge to VDDP. The
+step-down still ends the boosted stress on the selected row's cells early in the window. At
+ss_cold and sf_cold the row comes within 50 mV of VDDP only about 0.6 ns after STEP, which misses
+the project's 0.3 ns (``signoff/pending``).
+
+The boost's benefit is measured on a column read (``benches/boost_benefit.sp``, schematic) run
+twice, as drawn and with the plate held low. The time from the selected wordline's 50% point to
+100 mV of split:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - with the boost (ns)
+     - 0.107
+     - 0.148
+     - 0.087
+     - 0.127
+     - 0.251
+   * - with the plate held low (ns)
+     - 0.292
+     - 0.627
+     - 0.173
+     - 0.409
+     - 0.300
+   * - speed-up
+     - 2.74
+     - 4.23
+     - 2.00
+     - 3.23
+     - 1.20
 
 .. image:: wordline_step_down.png
 
@@ -370,12 +458,15 @@ Wordline core
 
 The boost generator, its MIM capacitor and the 17 word drivers (16 rows and the replica) are
 drawn in Magic by ``layout/sram_wordline.tcl`` and extracted with capacitance only. The core
-measures 5,843 um2 and carries 1,973 fF of extracted wiring capacitance. The boost capacitor is a
-30 um by 14 um cap_mim_m3_1 (about 860 fF), sized on the extracted VB load of about 475 fF of
-wiring, 180 fF of it the VB n-well strip under the 17 drivers, plus the gates and junctions of
-the selectors. The plate's pull-down is 4 um, so that the plate is down before the next access
-at ss_cold. The core's own bench (``signoff/sram_wordline.toml``) gives 381 mV of boost at ss_cold
-on the extracted netlist.
+measures 6,336 um2 and carries 2,120 fF of extracted wiring capacitance, 535 fF of it
+on VB. The boost capacitor is a 30 um by 18 um cap_mim_m3_1 (about 1.1 pF). With the VB precharge
+released at the window edge it lifts VB's wiring and junctions and also charges the selected row,
+the replica wordline and the precharge gate (design review, Boost in front of the bitline). The
+plate's pull-down is 2.5 um and the VB precharge 28 um, so the plate is within 20 mV of VSS by the
+next release and VB no more than 100 mV under VDDP while the plate falls. The core's own bench
+(``signoff/sram_wordline.toml``) gives 391 mV of boost at ss_cold
+on the extracted netlist, with 0.04 mV of split as the plate
+passes half swing.
 
 .. image:: sram_wordline_layout.png
 
@@ -428,67 +519,67 @@ at time 0.
      - 1.6
      - 0.6
    * - t_control (ns)
-     - 0.46
+     - 0.47
      - 0.80
      - 0.32
-     - 0.70
+     - 0.71
      - 0.38
    * - t_row (ns)
-     - 1.11
-     - 2.18
-     - 0.77
-     - 2.04
-     - 0.95
+     - 1.01
+     - 1.73
+     - 0.69
+     - 1.48
+     - 1.40
    * - t_sense (ns)
-     - 1.38
-     - 2.66
-     - 0.88
-     - 2.16
-     - 1.12
+     - 0.55
+     - 1.13
+     - 0.33
+     - 0.89
+     - 0.36
    * - t_output (ns)
-     - 0.46
-     - 0.91
-     - 0.27
-     - 0.87
-     - 0.34
+     - 0.48
+     - 0.92
+     - 0.30
+     - 0.89
+     - 0.37
    * - model access (ns)
-     - 3.62
-     - 6.92
-     - 2.37
-     - 6.07
-     - 2.99
+     - 2.71
+     - 4.96
+     - 1.79
+     - 4.26
+     - 2.71
    * - transistor access, same read (ns)
-     - 3.64
-     - 7.04
-     - 2.35
-     - 6.19
-     - 3.01
+     - 2.74
+     - 5.11
+     - 1.80
+     - 4.40
+     - 2.73
    * - error (%)
-     - 0.5
-     - 1.7
-     - 0.5
-     - 1.9
-     - 0.6
+     - 1.1
+     - 2.9
+     - 0.7
+     - 3.0
+     - 1.0
    * - model read energy (pJ)
-     - 9.02
-     - 7.50
-     - 10.55
-     - 7.47
+     - 8.96
+     - 7.76
      - 10.49
+     - 7.67
+     - 10.94
    * - model wake (ns)
-     - 53.6
-     - 56.9
-     - 52.4
-     - 56.1
-     - 53.0
+     - 52.7
+     - 55.0
+     - 51.8
+     - 54.3
+     - 52.7
    * - model standby (uA)
      - 0.70
-     - 0.54
-     - 1.85
-     - 0.54
-     - 1.74
+     - 0.53
+     - 1.86
+     - 0.55
+     - 1.75
 
-The model's access runs short of the transistors by up to 1.9% (sf_cold), most of it on the way
+The model's access runs short of the transistors by up to 3.0% (sf_cold), all of it on the way
 to WLEN: the block run drives the window gate's CLK input from a 1 kohm source,
 and in the macro the CLK receiver's slower edge drives it. The model's read energy holds the
 analog blocks only. Its standby comes from the asleep part of the block run, 30 ns after the

@@ -326,6 +326,93 @@ through pass latches. This review worked the new timing through at every corner.
      - macro_rw (bit_errors, unselected_wordline) and wake at every corner; the standby bench
        with CLK and every pin running asleep (row sleep_inputs_held).
 
+Boost in front of the bitline
+-----------------------------
+
+With the window at the clock edge the boost still came last. In every read of the sign-off run
+of commit 7e8e33d SAE fired on at least 1,016 mV of split. The plate reached half swing 1.08 ns
+(tt) and 2.09 ns (ss_cold) after the selected wordline's 90% point, because the plate waited for
+the replica wordline and then for the 32 um VB precharge device to turn off, and SAE waited for
+the plate. The reference design (A 1-V 1-Mb SRAM for Portable Equipment, Section 2.2) starts its
+boost period with the access, so that the cell's doubled current is what moves the bitline. This
+review took the boost to the front of the read and the step-down rows a fourth time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - B1
+     - The plate reached half swing when the split was already about 1 V, so the boost sped
+       nothing and cost 2 ns at ss_cold. With the precharge released early, VB also pays for
+       the selected row and the replica wordline from the assist's level and for the precharge
+       gate.
+     - requirement missed (the technique)
+     - The replica makes SELB, a second copy of the row NAND3 from WLEN. In the boost generator
+       a copy of the word driver's select stage starts the plate driver and, through a NOR and a
+       gate driver on VB, lifts the precharge gate, both from that window edge. The charge budget
+       below sized the MIM at 30 x 18 um and the precharge at 28 um.
+     - Rows plate_leads_bitline (``macro_rw.split_at_plate_mv``, 50 mV) and core_plate_leads
+       (``wordline.split_at_plate_mv`` on the drawn core); planted fault
+       ``plate_from_precharge_copy``; wordline_boost, core_boost and wordline_peak.
+   * - B2
+     - At ss_cold VB was 0.28 V above VDDP at the next edge after a write, then 0.11 V under it,
+       because the plate fell only as the next access began.
+     - requirement at risk
+     - The plate falls at the window's close through a 2.5 um pull-down, and the precharge comes
+       back two stages later (window_late), while the plate is still falling.
+     - Rows vb_restored and plate_restored (``macro_rw.vb_release_mv`` and
+       ``plate_release_mv``, 20 mV, printed at every release) and their core twins; vb_undershoot.
+   * - B3
+     - SAE from the replica's trip alone could come before the plate, and a 90 mV floor on the
+       split did not cover a six-sigma weak cell and latch (C7).
+     - requirement at risk
+     - SAE is a NAND3 of the trip, the read qualifier and the plate, with the trip next to the
+       output. STEP needs SAE in a read and the trip, the plate and the write qualifier in a
+       write. The column bench starts from an opposite write at the macro's timing and adds a
+       fifth column with a six-sigma weak access device and a six-sigma latch offset.
+     - Rows boost_before_sae, bitline_signal (now at least 170 mV), bitline_split_max (400 mV)
+       and weak_cell_read; the ``boost_benefit`` bench and its row boost_speeds_bitline.
+   * - B4
+     - step_hold, peak_before_step and vb_undershoot were missed after three attempts in a
+       circuit whose plate came late and whose VB was still falling from the access before.
+     - requirement missed
+     - VB is no longer taken back at STEP, so the driver steps the row down against a VB that
+       holds still. The pull-back's set pair is 16 um, the pass gate's pull-up 16 um, the follower
+       0.42 um, and the STEP line moved off the track beside the pass gates. Writes step down
+       too, once the replica has tripped with the plate up.
+     - The three rows, writes included, at every corner; read and write step-down energy from
+       the model bench.
+
+The charge budget of B1, at ss_cold (1.14 V) with the MIM at its low corner, by hand from the
+extracted core's wiring:
+
+.. list-table::
+   :header-rows: 1
+
+   * - charge or load
+     - estimate
+   * - the plate's step, CB times VDDP (30 x 18 um MIM, about 1.0 pF at the low corner)
+     - 1.16 pC
+   * - the selected row and the replica wordline, about 50 fF each, from the assist's 0.4 V
+     - 0.07 pC
+   * - the precharge gate (28 um), about 45 fF, from 0 V
+     - 0.05 pC
+   * - lifted with VB: 535 fF of extracted wiring, about 500 fF of junctions of the VB-side
+       PMOS in the 17 drivers and the generator, the two rows and the gate
+     - 1.18 pF
+
+That leaves (1.16 - 0.12) pC over (1.0 + 1.18) pF, about 0.47 V of boost, against the 330 mV
+that the boost needs at this corner (30 mV over the limit). The whole macro gives
+386 mV. The rest goes through the precharge device while its
+gate rises and into junctions this count leaves out. At ff_hot with the MIM high the selected
+row peaks at 1.749 V and no device of the VB domain sees more than
+1.770 V, under the 1.95 V limit.
+
 Project rows
 ------------
 
@@ -339,18 +426,33 @@ Project rows
      - limit
    * - bitline_signal
      - macro_rw.bl_split_min_mv
-     - at least 90 mV
+     - at least 170 mV (90 mV before the column bench's six-sigma case)
+   * - bitline_split_max
+     - macro_rw.bl_split_max_mv
+     - at most 400 mV
+   * - plate_leads_bitline
+     - macro_rw.split_at_plate_mv
+     - at most 50 mV
+   * - vb_restored
+     - macro_rw.vb_release_mv, every access
+     - at most 20 mV
+   * - plate_restored
+     - macro_rw.plate_release_mv, every access
+     - at most 20 mV
+   * - boost_speeds_bitline
+     - boost_benefit.boost_speedup, schematic
+     - at least 1
    * - sense_offset
      - sa_offset.offset_mv, sigma of 30 samples at every corner
      - at most 15 mV
    * - step_hold
-     - macro_rw.step_hold_mv
+     - macro_rw.step_hold_mv, reads and writes
      - at most 50 mV
    * - boost_before_sae
      - macro_rw.boost_to_sae_ns
      - at least 0 ns
    * - peak_before_step
-     - macro_rw.peak_to_step_ns
+     - macro_rw.peak_to_step_ns, reads and writes
      - at least 0 ns
    * - unselected_wordline
      - macro_rw.unselected_wl_max_mv
@@ -392,8 +494,10 @@ Project rows
      - model.model_t_output_ns, SAE to the last Q bit into 50 fF from the model's block run
      - at most 1.2 ns, the output stage's budget in the plan
 
-``signoff/sram_wordline.toml`` holds one row on the drawn core alone: core_boost
-(``wordline.wl_boost_mv``, at least 300 mV) at the five corners, on the extracted netlist.
+``signoff/sram_wordline.toml`` holds four rows on the drawn core alone, at the five corners on
+the extracted netlist: core_boost (``wordline.wl_boost_mv``, at least 300 mV), core_plate_leads
+(``wordline.split_at_plate_mv``, at most 50 mV), core_vb_restored and core_plate_restored
+(``wordline.vb_release_mv`` and ``plate_release_mv``, at most 20 mV).
 
 CPU time
 --------
@@ -707,3 +811,64 @@ minutes are missed. The macro's rows take 69 minutes because the five macro_rw r
 five of the six jobs for 33 minutes, and snm, column_read and sa_offset then still need about
 7,300 s of single-sample runs, each of which pays about 7 s to load the kit. Samples that share
 one ngspice run would be the next step. It was not taken here.
+
+With the boost in front of the bitline (commit 929f488) we timed the benches in ``signoff sim``
+runs of that commit on a clean clone, three or four runs at a time beside ``make crossings``. The
+column bench now simulates an opposite write before its read, on five columns, and took 62 s to
+84 s of analysis a sample at the crossing cases with a 50 ps largest step. It now takes a 100 ps
+step, 26 s for one run at ss_cold, which moves SAE by about 20 ps while the split at SAE is
+hundreds of mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - macro_rw, analysis
+     - 1933
+     - 1919
+     - 1910
+     - 2029
+     - 1867
+   * - wake, analysis
+     - 728
+     - 751
+     - 704
+     - 743
+     - 696
+   * - power, analysis
+     - 431
+     -
+     -
+     -
+     -
+   * - standby, analysis
+     - 93
+     -
+     - 80
+     -
+     -
+   * - model, CPU of its four ngspice runs
+     - 350
+     - 355
+     - 321
+     - 358
+     - 352
+   * - boost_benefit, CPU of its two ngspice runs
+     - 79
+     - 69
+     - 68
+     - 74
+     - 73
+
+At the crossing cases the sampled benches took, per case of 30 samples: snm 595 s to 702 s of
+wall time, sa_offset 68 s to 71 s, and column_read 1,854 s to 2,507 s of analysis (before the
+100 ps step); the core's wordline bench took 207 s to 263 s. With the 100 ps step a run of
+column_read costs about what the old four-column read did (about 26 s), so the macro's rows
+should take about as long as in the ``.ci/run`` of b913e41 (69 minutes), and the 60 minutes
+aimed for are missed again. Samples that share one ngspice run remain the next step.
+

@@ -294,6 +294,89 @@ Standby taken while the pins moved
    edge where the clock starts, and the pins take their first value a setup time before that
    edge, inside the window. The still window now ends half a period earlier.
 
+Boost in front of the bitline
+-----------------------------
+
+The entries below come from the core's own bench and from short whole-macro runs of eleven
+cycles, both on the extracted core, made while the boost moved to the front of the read.
+
+Plate late behind the row, then early ahead of it
+   The first boost select was a copy of the row NAND3 at its own strength (a 0.42 um stack
+   equivalent). On the drawn core at ss_cold the plate reached half swing 0.34 ns after the
+   selected wordline's 50% point, with 63 mV of split on the bitlines. A 2 um pull-down on the
+   boost select put the plate 0.41 ns ahead of the row instead, and the boost fell to 307 mV:
+   VB rose while the VB precharge was still on, and the row then charged from the capacitor
+   alone. At 0.84 um the plate reaches half swing within 0.1 ns of the row's 50% point at
+   ss_cold, with 1.6 mV of split, and 35 mV at sf_cold, where the slow NMOS of the copy lets
+   the row lead.
+
+Precharge gate behind the plate
+   With a 3 um release NOR and an 8 um gate driver the VB precharge gate reached half swing 0.1
+   ns after the plate started, so VB leaked back into VDDP as it rose. The NOR's pull-down is now
+   8 um and the gate driver 12 um, and the plate driver's pull-down went from 12 um to 8 um, so
+   the gate is up before the plate moves.
+
+VB under VDDP as the plate falls
+   With a 16 um precharge and a 2 um plate pull-down, VB fell 101 mV to 109 mV under VDDP after
+   the close at ss_cold and sf_cold. The precharge is 24 um, which cost about 28 mV of boost
+   through its gate, and the MIM went from 30 x 14 um to 30 x 18 um to win it back. A 2.5 um
+   plate pull-down leaves the plate about 5 mV from VSS at the next release at ss_cold (13.6 mV
+   with 2 um and the larger MIM) and VB no lower than 89 mV under VDDP (sf_cold). The wider
+   pass-gate pull-down and the earlier boost select below took that to 97 mV in a short run at
+   sf_cold, and a 28 um precharge brings it back to 95 mV, 5 mV inside the row.
+
+SAE long after the trip
+   The replica's trip went through four gates to SAE, 1.0 ns at ss_cold, while the boosted
+   bitline moves about 1.5 V/ns. SAE is now a NAND3 of the trip, the read qualifier and the plate
+   with a stronger trip inverter, and the replica pulls its bitline with six cells. SAE came
+   0.3 ns earlier, but the split at SAE is still above 1 V at ss_cold and about 0.5 V at fs_hot,
+   far over the 400 mV of the row bitline_split_max, which stays in ``signoff/pending``. A replica
+   and a SAE gate fast enough for it would need SAE within about 0.3 ns of the wordline reaching
+   the cells' threshold at ss_cold.
+
+Wrong reads with the row behind a boosted VB
+   The crossings of commit 929f488 read 3 of 30 mismatch samples wrong at fs_cold_low_supply, and
+   a column_read run at fs_hot read 3 of its first 15 samples wrong. In the worst sample the
+   selected row sat at the assist's 0.4 V for 0.8 ns while the replica wordline rose, so SAE
+   fired on no split at all. Where the plate leads the row, the pass gate's level shifter opens
+   against pass_up with its source already boosted, and the 3 um pull-down pair lost that fight
+   for as long as the sample's mismatch allowed. The pair is now 6 um, and the same 15 samples at
+   fs_hot read right with at least 420 mV of split on every column. The faster row then put
+   62 mV of split on the bitlines as the plate passed half swing at sf_cold, so the boost select's
+   pull-down went from 0.84 um to 1.26 um to bring the plate ahead of the row again.
+
+Bump on the wordline at STEP
+   The wordline's peak came 2 ps to 70 ps after STEP. The STEP line ran on the metal2 track
+   beside the pass gates of the 16 drivers, 0.47 fF each, and the unselected rows' pass gates sit
+   on VB, so the STEP edge lifted VB and the selected row by about 4 mV. The pass gate moved two
+   tracks away (0.14 fF), and the pull-back follower is now 0.42 um, after which the peak comes
+   0.24 ns or more before STEP at every corner.
+
+Step-down at ss_cold (fourth attempt)
+   VB is no longer taken back at STEP, so the driver steps the row down against a VB that holds
+   still, and the pull-back's set pair, the pass gate's pull-up and the STEP driver are twice as
+   wide. At tt, ff_hot and fs_hot the row is within 29 mV of VDDP 0.3 ns after STEP. At ss_cold
+   and sf_cold the pull-back gate starts to fall 0.1 ns after STEP and the pass gate rises only
+   0.4 ns after it, so the row is still 310 mV (ss_cold) and 251 mV (sf_cold) above VDDP at
+   0.3 ns and reaches 20 mV at about 0.6 ns. The row stays in ``signoff/pending`` after four
+   attempts.
+
+Step-down that costs energy
+   The model bench prices the step-down against the same access with STEP held low. At tt the
+   read with the step-down costs 8.0% more and the write 11.7% more. Each STEP edge switches the
+   gates of 16 set pairs of 16 um and a 96/32 um driver, about 0.7 pJ, while the stepped row
+   returns only its boost charge to VDDP. A STEP delivered to the selected row alone would save
+   it.
+
+Core bench stopped on the write's step-down
+   With writes stepping down, the pass gate of the written row was already off when WLEN fell,
+   so the core bench's break-before-make measure found no edge and voided every figure. The
+   measure takes the pass gate's first release after the window opens.
+
+Nodesets on removed nodes
+   ngspice stops on a .nodeset of a node that no longer exists. The replica's rework removed its
+   ready nodes and the column and core benches stopped. Both decks list the current nodes.
+
 Layout
 ------
 
@@ -319,3 +402,13 @@ Metal3 verticals too close
 Extracted bench stopped on probe names
    The core bench built probe names at run time (``$block.$node``), which the flat extracted
    netlist names ``xdriver5_select``. The bench probes the extracted names.
+
+MIM out of reach of the VB strap
+   The boost generator became narrower than its MIM, which was anchored to the generator's right
+   edge. The half-area MIM of the planted fault then no longer reached the VB strap, and the
+   script stopped. The MIM is placed from the left edge and moves right only as far as the strap
+   needs.
+
+Boost tracks numbered by hand
+   Every resize of the boost generator needed its metal2 tracks numbered again. Each net of the
+   generator now takes the lowest free track over its span.

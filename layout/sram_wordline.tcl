@@ -348,8 +348,8 @@ device down_n1 n 0.42 0.15 {down active VSS}
 device release_n n 2 0.15 {release idle VSS}
 device lift n 2 0.15 {VDDP select release}
 device back_restore n 2 0.15 {VDDP idle back_gate}
-device pass_down_b n 3 0.15 {pass_down_mid back_gate VSS}
-device pass_down_a n 3 0.15 {pass_gate select pass_down_mid}
+device pass_down_b n 6 0.15 {pass_down_mid back_gate VSS}
+device pass_down_a n 6 0.15 {pass_gate select pass_down_mid}
 device active_n n 0.42 0.15 {active pass_gate VSS}
 device back_set_b n 16 0.15 {back_set_mid STEP VSS}
 device back_set_a n 16 0.15 {back_gate select back_set_mid}
@@ -401,7 +401,7 @@ device gate_n n 4 0.15 {precharge_gate release_b VSS}
 
 region well VB
 device gate_p p 12 0.15 {precharge_gate release_b VB}
-device precharge p 24 0.15 {VB precharge_gate VDDP}
+device precharge p 28 0.15 {VB precharge_gate VDDP}
 close_region
 
 power_straps

@@ -26,7 +26,7 @@ module sram16x16 (
     real t_logic_ns;         // sequencer latch, input pin to output
     real t_control_ns;       // window gate to WLEN
     real t_row_ns;           // WLEN to the selected wordline at 90% of VDDP
-    real t_sense_ns;         // wordline at 90%, boost and bitline split, to SAE
+    real t_sense_ns;         // wordline at 90% to SAE, the split and the replica trip
     real t_output_ns;        // SAE to the last Q bit at half swing into 50 fF
     real t_ramp_ns;          // header on to the periphery rail settled
     real q_control_pc;       // charges of one read

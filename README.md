@@ -3,7 +3,8 @@
 sram16x16 is a 256-bit synchronous SRAM hard macro, 16 words of 16 bits, on SKY130 at a 1.2 V
 core supply (1.14 V to 1.26 V, 0 C to 70 C). Every access boosts its wordline above VDD with a
 MIM capacitor so that the bitlines develop faster, and steps it back down to the periphery rail
-once the sense amplifiers have latched. A SLEEP pin switches the periphery off behind a PMOS
+once the sense amplifiers have latched. The boost starts with the access, so the bitlines split
+with the boosted cell current from the start. A SLEEP pin switches the periphery off behind a PMOS
 header while the 6T array, on the always-on rail, keeps its data. Every analog block is a
 hand-written SPICE subcircuit on the kit's devices, and the sequencer is synthesisable
 SystemVerilog that runs inside ngspice through d_cosim and Verilator.
@@ -24,7 +25,7 @@ SystemVerilog that runs inside ngspice through d_cosim and Verilator.
           +------------------+                | boost + 17    |  |       |
                                               | drivers, drawn|  |       |
                        VB, BOOST, STEP <----> +-------+-------+  |       |
-          +--------------+  WLR, SAE, STEP            | WL[15:0] |       |
+          +--------------+  SELB, WLR, SAE, STEP      | WL[15:0] |       |
           | sram_replica |<-------------------------- |          |       |
           +--------------+                    +-------v-------+  |       |
                                               | sram_array    |<-+-------+
@@ -36,73 +37,83 @@ SystemVerilog that runs inside ngspice through d_cosim and Verilator.
 
 ## Results
 
-The figures below were printed by `.ci/run` on commit b913e41, on a clean clone. That run's
-sign-off of the macro ended in FAIL only because `signoff/pending` still listed the access row,
-which the run met; the next commit removes that row, updates the reasons of the other pending rows and changes no circuit, bench or check. The
-wordline core (boost generator, MIM capacitor and 17 word drivers) is drawn, and every bench that
-holds it simulates its extracted netlist (capacitance only). Every other block is simulated from
-its schematic, the sequencer runs as its RTL through d_cosim, and the model rows come from the
-timed model against a transistor run of the same corner. A figure is the worst over the corners
-named, and the corner that set it is given. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V,
-0 C, MIM low), ff_hot (1.26 V, 70 C, MIM high), sf_cold (1.14 V, 0 C) and fs_hot (1.26 V, 70 C).
+The circuits and benches are those of commit 929f488. The commit after it adds the row
+bitline_split_max (pending), gives the column bench a 100 ps largest step, widens the word
+driver's pass-gate pull-down from 3 um to 6 um (Design failures, wrong reads with the row behind
+a boosted VB) with the boost select's pull-down from 0.84 um to 1.26 um and the VB precharge from
+24 um to 28 um to match, updates the open items, and changes documents and comments only. That change was
+checked with short whole-macro runs at ss_cold, sf_cold and fs_hot and with 15 column_read
+samples at fs_hot, and `.ci/run` signs off the final commit.
+The figures below were printed by `signoff sim` runs of 929f488 on a clean clone: macro_rw, the
+model bench, boost_benefit and wake at the five corners, power at tt and standby at ff_hot. The
+drawn core's own bench ran at tt, ss_cold, ff_hot and sf_cold on the same circuits before the
+commit, and `make crossings` ran the sampled benches (read_snm, sense_offset and weak_cell_read,
+30 mismatch samples each) at ss_cold among its other cases (Crossings). `.ci/run` runs every row
+at every corner, including the samples at the four other corners, which are not repeated here.
+The wordline core (boost generator, MIM capacitor and 17 word drivers) is drawn, and every bench
+that holds it simulates its extracted netlist (capacitance only), except boost_benefit, which
+compares two schematic runs. Every other block is simulated from its schematic, the sequencer
+runs as its RTL through d_cosim, and the model rows come from the timed model against a
+transistor run of the same corner. A figure is the worst over the corners named, and the corner
+that set it is given. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, 0 C, MIM low), ff_hot
+(1.26 V, 70 C, MIM high), sf_cold (1.14 V, 0 C) and fs_hot (1.26 V, 70 C).
 
 | row | limit | figure | corners run | worst at | source | status |
 |---|---|---|---|---|---|---|
-| function_typical (bit errors) | 0 | 0 | tt | tt | transistors, extracted core | met |
-| function (bit errors) | 0 | 0 | all five | every corner | transistors, extracted core | met, every pin with a decoy between edges and set up at the datasheet's setup time |
-| access | at most 10 ns | 7.23 ns | all five | ss_cold | transistors, extracted core | met (sf_cold 6.36 ns, tt 3.65 ns) |
-| access_stretch | at most 6 ns | 7.23 ns | all five | ss_cold | transistors, extracted core | stretch, missed (sf_cold 6.36 ns) |
-| wordline_boost | at least 300 mV | 366 mV | all five | ss_cold | transistors, extracted core | met |
-| wordline_peak | at most 1.95 V | 1.783 V | all five | ff_hot | transistors, extracted core | met |
-| device_voltage | at most 1.95 V | 1.783 V | all five | ff_hot | transistors, extracted core | met |
-| read_snm | at least 40 mV | 134.9 mV | all five, 30 seeds each | sf_cold | schematic | met |
-| wake | at most 100 ns | 56.99 ns | all five | ss_cold | transistors, extracted core | met, including one- and two-cycle SLEEP pulses |
-| retention (bits lost) | 0 | 0 | all five | every corner | transistors, extracted core | met; Q also held through every sleep (wake.q_held_errors = 0) |
-| standby | at most 3 uA | 1.67 uA | ff_hot | ff_hot | transistors, extracted core, with the routed sequencer's gates | met |
-| standby_stretch | at most 1 uA | 1.67 uA | ff_hot | ff_hot | transistors, extracted core | stretch, missed |
-| supply_current | at most 400 uA | 319 uA | tt | tt | transistors, extracted core | met (the sequencer as RTL, its switching not counted) |
-| model_access | at most 10% | 1.94% | all five | sf_cold | model against transistors, extracted core | met |
-| sequencer_bench (failures) | 0 | 0 | once, Icarus | | model with the sequencer RTL | met |
-| sequencer_reset (unknown outputs) | 0 | 0 | once, Icarus | | RTL | met |
-| flow_routing (violations) | 0 | 0 | once | | routed netlist, sky130_fd_sc_hd | met |
-| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.895 ns, 1.031 ns | ss_n40C_1v28, 5% derate | | routed netlist | met |
-| flow_setup_fast, flow_hold_fast | at least 0 ns | 6.107 ns, 0.425 ns | ff_n40C_1v56, 5% derate | | routed netlist | met |
-| flow_derate | at least 5% | 5% | once | | flow's constraints | met |
-| core_boost (drawn core alone) | at least 300 mV | 381 mV | all five | ss_cold | extracted | met |
-| sense_offset (project) | sigma at most 15 mV | 11.3 mV | all five, 30 seeds each | ff_hot | schematic | met |
-| weak_cell_read (project) | 0 wrong reads | 0 | all five, 30 seeds each | every corner | transistors, extracted core | met |
-| standby_array_state (project) | 0 cells | 0 | ff_hot, tt | every corner | transistors, extracted core | met |
-| sleep_inputs_held (project) | at most 50 mV | 5.4 mV | ff_hot, tt | ff_hot | transistors, extracted core | met |
-| bitline_signal (project) | at least 90 mV | 1018 mV | all five | fs_hot | transistors, extracted core | met |
-| sense_to_output (project) | at most 1.2 ns | 0.907 ns | all five | ss_cold | block run behind the model, extracted core | met |
-| step_hold (project) | at most 50 mV | 333 mV | all five | ss_cold | transistors, extracted core | missed (tt 103 mV, ff_hot 5 mV) |
-| boost_before_sae (project) | at least 0 ns | 0.19 ns | all five | ff_hot | transistors, extracted core | met |
-| peak_before_step (project) | at least 0 ns | -0.081 ns | all five | ss_cold | transistors, extracted core | missed |
-| unselected_wordline (project) | at most 100 mV | 19.3 mV | all five | fs_hot | transistors, extracted core | met |
-| vb_undershoot (project) | at least -100 mV | -195 mV | all five | sf_cold | transistors, extracted core | missed (fs_hot -97 mV) |
-| restore_after_wordline (project) | at least 0 ns | 0.45 ns | all five | ff_hot | transistors, extracted core | met |
-| predecode_margin (project) | at least 0.2 ns | 0.56 ns | all five | sf_cold | transistors, extracted core | met |
-| falling_race (project) | at least 0.2 ns | 0.77 ns | all five | ff_hot | transistors, extracted core | met |
-| precharge_before_wordline (project) | at least 0 ns | 0.29 ns | all five | ff_hot | transistors, extracted core | met |
-| restore_split (project) | at most 5 mV | 0.28 mV | all five | ss_cold | transistors, extracted core | met |
+| function (bit errors) | 0 | 0 | all five | every corner | transistors, extracted core | met |
+| access | at most 10 ns | 5.11 ns | all five | ss_cold | transistors, extracted core | met |
+| access_stretch | at most 6 ns | 5.11 ns | all five | ss_cold | transistors, extracted core | stretch, met |
+| wordline_boost | at least 300 mV | 325 mV | all five | fs_hot | transistors, extracted core | met |
+| wordline_peak | at most 1.95 V | 1.749 V | all five | ff_hot | transistors, extracted core | met |
+| device_voltage | at most 1.95 V | 1.799 V | all five | fs_hot | transistors, extracted core | met |
+| model_access | at most 10% | 3.05% | all five | sf_cold | model against transistors, extracted core | met |
+| bitline_signal (project) | at least 170 mV | 468 mV | all five | fs_hot | transistors, extracted core | met |
+| bitline_split_max (project) | at most 400 mV | 1170 mV | all five | sf_cold | transistors, extracted core | missed |
+| plate_leads_bitline (project) | at most 50 mV | 35.1 mV | all five | sf_cold | transistors, extracted core | met |
+| vb_restored (project) | at most 20 mV | 6.2 mV | all five | ss_cold | transistors, extracted core | met |
+| plate_restored (project) | at most 20 mV | 5.1 mV | all five | ss_cold | transistors, extracted core | met |
+| boost_speeds_bitline (project) | at least 1 | 1.20 | all five | fs_hot | schematic column read | met |
+| sense_to_output (project) | at most 1.2 ns | 0.920 ns | all five | ss_cold | block run behind the model, extracted core | met |
+| step_hold (project) | at most 50 mV | 310 mV | all five | ss_cold | transistors, extracted core | missed |
+| boost_before_sae (project) | at least 0 ns | 0.49 ns | all five | ff_hot | transistors, extracted core | met |
+| peak_before_step (project) | at least 0 ns | 0.25 ns | all five | fs_hot | transistors, extracted core | met |
+| unselected_wordline (project) | at most 100 mV | 20.9 mV | all five | fs_hot | transistors, extracted core | met |
+| vb_undershoot (project) | at least -100 mV | -89 mV | all five | sf_cold | transistors, extracted core | met |
+| restore_after_wordline (project) | at least 0 ns | 0.77 ns | all five | ff_hot | transistors, extracted core | met |
+| predecode_margin (project) | at least 0.2 ns | 0.59 ns | all five | sf_cold | transistors, extracted core | met |
+| falling_race (project) | at least 0.2 ns | 1.10 ns | all five | ff_hot | transistors, extracted core | met |
+| precharge_before_wordline (project) | at least 0 ns | 0.31 ns | all five | ff_hot | transistors, extracted core | met |
+| restore_split (project) | at most 5 mV | 0.23 mV | all five | ss_cold | transistors, extracted core | met |
 | restore_level (project) | at most 20 mV | 3.5 mV | all five | ff_hot | transistors, extracted core | met |
-| write_off_in_read (project) | at most 100 mV | 7.2 mV | all five | fs_hot | transistors, extracted core | met |
+| write_off_in_read (project) | at most 100 mV | 7.3 mV | all five | fs_hot | transistors, extracted core | met |
+| wake | at most 100 ns | 55.2 ns | all five | ss_cold | transistors, extracted core | met |
+| retention (bits lost) | 0 | 0 | all five | every corner | transistors, extracted core | met |
+| standby | at most 3 uA | 1.67 uA | ff_hot, tt | ff_hot | transistors, extracted core, routed sequencer | met |
+| supply_current | at most 400 uA | 333 uA | tt | tt | transistors, extracted core | met |
+| core_boost (drawn core alone) | at least 300 mV | 391 mV | ff_hot, sf_cold, ss_cold, tt | ss_cold | extracted | met |
+| core_plate_leads (drawn core alone) | at most 50 mV | 21.76 mV | ff_hot, sf_cold, ss_cold, tt | sf_cold | extracted | met |
+| read_snm | at least 40 mV | 164.7 mV | ss_cold, 30 seeds (make crossings) | ss_cold | schematic | met |
+| sense_offset (project) | sigma at most 15 mV | 10.1 mV | ss_cold, 30 seeds (make crossings) | ss_cold | schematic | met |
+| weak_cell_read (project) | 0 wrong reads | 0 | ss_cold, 30 seeds (make crossings) | every seed | transistors, extracted core | met, with the six-sigma fifth column |
+| sequencer_bench, sequencer_reset, flow rows | | unchanged | | | RTL and routed netlist | met in the `.ci/run` of b913e41; the sequencer has not changed since |
 
-The wordline window opens at the rising edge of CLK and closes at the falling edge, and the
-sequencer's latches settle the next access in the low half. The benches bring every input in at
-the datasheet's setup time, after a decoy value just after each rising edge. The routed
-sequencer's latches take 6.11 ns from a pin to their outputs at ss_n40C_1v28,
-against the 2.5 ns that the macro benches give the co-simulated sequencer at ss_cold, so a chip
-built from the routed netlist needs a longer setup time at the slow corner. This is listed in
-`signoff/pending`. The step-down saves no read energy: against the same read with the wordline
-held boosted, its saving is -7.0% at tt, so the read with the step-down
-costs more (datasheet, Boost and step-down). The standby figure holds the routed sequencer's gates and is
-taken with CLK held low and every input static. With CLK and every pin running while asleep the
-same bench gives 29.4 uA, most of it the routed sequencer. The drawn core measures
-5,843 um2. Every miss is listed with its reason in `signoff/pending`, and the Design failures
-document records the attempts. The crossings of the supply, temperature and MIM ranges (`make
-crossings`, outside CI) are given in the Crossings document. They were run on commit 2640ae7,
-before the third access attempt, and not again since.
+The slowest read now takes 5.11 ns at ss_cold, under the 6 ns of the stretch row. The boost
+starts with the access: the VB precharge lets go and the plate rises from a copy of
+the row select, so the wordline rises straight into the boosted level and the bitlines split
+with the boosted cell current: 100 mV of split comes 1.2 (fs_hot) to 4.2 (ss_cold) times sooner
+than with the plate held low.
+SAE still fires on more than 400 mV of split at every corner, because the boosted bitline moves
+faster than the replica's trip reaches SAE. The step-down now also steps writes, and the three
+step-down rows were taken a fourth time: vb_undershoot and peak_before_step are met, and
+step_hold is still missed at ss_cold and sf_cold. The step-down costs read and write energy
+(datasheet, Boost and step-down). The routed sequencer's latches take 6.11 ns from a pin to their
+outputs at ss_n40C_1v28, against the 2.5 ns that the macro benches give the co-simulated
+sequencer at ss_cold, so a chip built from the routed netlist needs a longer setup time at the
+slow corner. The drawn core measures 6,336 um2. Every miss is listed with its reason in
+`signoff/pending`, and the Design failures document records the attempts. The crossings of the
+supply, temperature and MIM ranges (`make crossings`, outside CI) are given in the Crossings
+document, run on commit 929f488, before the wider pull-down. Their misses are listed in
+`signoff/pending`.
 
 ![Read of word 0 at tt](doc/access_tt.png)
 
