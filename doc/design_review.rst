@@ -867,8 +867,77 @@ hundreds of mV.
 
 At the crossing cases the sampled benches took, per case of 30 samples: snm 595 s to 702 s of
 wall time, sa_offset 68 s to 71 s, and column_read 1,854 s to 2,507 s of analysis (before the
-100 ps step); the core's wordline bench took 207 s to 263 s. With the 100 ps step a run of
-column_read costs about what the old four-column read did (about 26 s), so the macro's rows
-should take about as long as in the ``.ci/run`` of b913e41 (69 minutes), and the 60 minutes
-aimed for are missed again. Samples that share one ngspice run remain the next step.
+100 ps step); the core's wordline bench took 207 s to 263 s. Samples that share one ngspice run remain the next step.
+
+The ``.ci/run`` of commit 6bc6ed2 (100 ps step) did not pass: the out-of-memory killer stopped
+its macro_rw run at sf_cold in the first minutes, while another simulation of the core and a
+whole-macro crossing ran beside it on the same machine. Its spec phase took 84 minutes, so the
+60 minutes are missed again. Under that load column_read still took 46 s to 69 s of analysis a
+sample, about twice the old four-column read, and not the 26 s of the lone run above. Its times
+per run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - macro_rw, analysis
+     - 2102
+     - 2121
+     - 1888
+     - killed
+     - 1942
+   * - wake, analysis
+     - 856
+     - 866
+     - 766
+     - 878
+     - 857
+   * - power, analysis
+     - 467
+     -
+     -
+     -
+     -
+   * - standby, analysis
+     - 78
+     -
+     - 88
+     -
+     -
+   * - model, CPU of its four ngspice runs
+     - 374
+     - 379
+     - 356
+     - 378
+     - 371
+   * - boost_benefit, CPU of its two ngspice runs
+     - 75
+     - 64
+     - 74
+     - 67
+     - 65
+   * - column_read, 30 seeds, analysis
+     - 2072
+     - 1386
+     - 2015
+     - 1701
+     - 1965
+   * - snm, 30 seeds, wall
+     - 714
+     - 686
+     - 596
+     - 655
+     - 616
+   * - sa_offset, 30 seeds, wall
+     - 91
+     - 75
+     - 70
+     - 71
+     - 80
+
 
