@@ -44,8 +44,9 @@ signoff: netlists cosim layout sequencer-spice
 	signoff run signoff/sram16x16.toml
 
 # crossings of the supply, temperature and MIM ranges, outside CI
-CROSSING_CORNERS := ss_cold ss_cold_mim_high ff_hot_low_supply fs_cold_low_supply sf_hot_high_supply
+CROSSING_CORNERS := ss_cold ss_cold_mim_high ff_hot_low_supply ff_cold_high_supply fs_cold_low_supply sf_hot_high_supply
 CROSSING_BENCHES := wordline snm sa_offset column_read standby
+CROSSING_MACRO   := ff_hot_low_supply ff_cold_high_supply
 
 crossings: netlists cosim layout
 	status=0; \
@@ -53,8 +54,10 @@ crossings: netlists cosim layout
 		signoff sim -j 4 crossings/sram16x16.toml $(CROSSING_BENCHES) --corner $$corner \
 			--out $(BUILD)/crossings/$$corner || status=1; \
 	done; \
-	signoff sim crossings/sram16x16.toml macro_rw --corner ff_hot_low_supply \
-		--out $(BUILD)/crossings/macro_rw || status=1; \
+	for corner in $(CROSSING_MACRO); do \
+		signoff sim crossings/sram16x16.toml macro_rw --corner $$corner \
+			--out $(BUILD)/crossings/macro_rw_$$corner || status=1; \
+	done; \
 	exit $$status
 
 # wordline core layout: GDS and .mag under build/layout, picture for doc/

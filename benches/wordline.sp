@@ -274,7 +274,24 @@ xsense15 BL15 BLB15 SAE SO15 SON15 vddp 0 sram_sense_amp
 .tran 20p {t_end}
 
 .control
+set filetype=binary
 run
+
+* every net of the core's devices, for their terminal voltages (measure.stress)
+set core_nets = ( vb vddp boost selb selr step clamp wlr )
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  set core_nets = ( $core_nets wl{$row} seln{$row} )
+end
+foreach net window window_b window_late release_b release_mid precharge_gate start_b
+  set core_nets = ( $core_nets xcore.xboost_{$net} )
+end
+foreach driver 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 _replica
+  foreach net select idle release pass_gate pass_down_mid back_gate back_idle_mid back_set_mid active down_mid down
+    set core_nets = ( $core_nets xcore.xdriver{$driver}_{$net} )
+  end
+end
+write wordline.raw $core_nets
+
 let level = v(vddp)[0]
 let half = 0.5*level
 let tenth = 0.1*level
@@ -416,50 +433,6 @@ meas tran t_precharge_on when precharge_gap=-0.4 fall=1 from=$&t_off2
 meas tran t_gate_low1 when v(xcore.xboost_precharge_gate)=$&tenth fall=1 from=$&t_on1
 meas tran t_gate_low2 when v(xcore.xboost_precharge_gate)=$&tenth fall=1 from=$&t_on2
 
-* largest voltage across the VB domain, node by node within each block, VSS included
-* The core is simulated flat as extracted, so its inner nets go by their extracted names.
-let vmax_v = 0
-let top = v(VB)
-let bottom = 0*v(VB)
-foreach node xcore.xdriver5_select xcore.xdriver5_idle xcore.xdriver5_release xcore.xdriver5_pass_gate xcore.xdriver5_pass_down_mid xcore.xdriver5_back_gate xcore.xdriver5_back_idle_mid xcore.xdriver5_back_set_mid xcore.xdriver5_active xcore.xdriver5_down_mid xcore.xdriver5_down
-  let top = (v($node) gt top) * v($node) + (v($node) le top) * top
-  let bottom = (v($node) lt bottom) * v($node) + (v($node) ge bottom) * bottom
-end
-let swing = top - bottom
-if vecmax(swing) > vmax_v
-  let vmax_v = vecmax(swing)
-end
-let top = v(VB)
-let bottom = 0*v(VB)
-foreach node xcore.xdriver6_select xcore.xdriver6_idle xcore.xdriver6_release xcore.xdriver6_pass_gate xcore.xdriver6_pass_down_mid xcore.xdriver6_back_gate xcore.xdriver6_back_idle_mid xcore.xdriver6_back_set_mid xcore.xdriver6_active xcore.xdriver6_down_mid xcore.xdriver6_down
-  let top = (v($node) gt top) * v($node) + (v($node) le top) * top
-  let bottom = (v($node) lt bottom) * v($node) + (v($node) ge bottom) * bottom
-end
-let swing = top - bottom
-if vecmax(swing) > vmax_v
-  let vmax_v = vecmax(swing)
-end
-let top = v(VB)
-let bottom = 0*v(VB)
-foreach node xcore.xdriver_replica_select xcore.xdriver_replica_idle xcore.xdriver_replica_release xcore.xdriver_replica_pass_gate xcore.xdriver_replica_pass_down_mid xcore.xdriver_replica_back_gate xcore.xdriver_replica_back_idle_mid xcore.xdriver_replica_back_set_mid xcore.xdriver_replica_active xcore.xdriver_replica_down_mid xcore.xdriver_replica_down
-  let top = (v($node) gt top) * v($node) + (v($node) le top) * top
-  let bottom = (v($node) lt bottom) * v($node) + (v($node) ge bottom) * bottom
-end
-let swing = top - bottom
-if vecmax(swing) > vmax_v
-  let vmax_v = vecmax(swing)
-end
-let top = v(VB)
-let bottom = 0*v(VB)
-foreach node WL5 WL6 WLR BOOST xcore.xboost_window xcore.xboost_window_b xcore.xboost_window_late xcore.xboost_release_b xcore.xboost_release_mid xcore.xboost_precharge_gate xcore.xboost_start_b
-  let top = (v($node) gt top) * v($node) + (v($node) le top) * top
-  let bottom = (v($node) lt bottom) * v($node) + (v($node) ge bottom) * bottom
-end
-let swing = top - bottom
-if vecmax(swing) > vmax_v
-  let vmax_v = vecmax(swing)
-end
-
 * figures
 let wl_peak_v = peak_read
 if peak_write > wl_peak_v
@@ -529,7 +502,6 @@ echo "t_sae_minus_boost_ns = $&t_sae_minus_boost_ns"
 echo "t_step_minus_peak_ns = $&t_step_minus_peak_ns"
 echo "step_hold_mv = $&step_hold_mv"
 echo "bl_split_mv = $&bl_split_mv"
-echo "vmax_v = $&vmax_v"
 echo "decode_ns = $&decode_ns"
 echo "wl_rise_ns = $&wl_rise_ns"
 echo "wl_edge_ratio = $&wl_edge_ratio"

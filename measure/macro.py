@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import schedule
+from . import schedule, stress
 from .rawfile import RawError, read
 from .schedule import BITS, PERIOD, WORDS
 
@@ -21,6 +21,7 @@ WRITE_DATA = [f"xdut.db{bit}" for bit in range(BITS)]
 INPUTS = ["cen", "wen", "a0", "a1", "a2", "a3", "d0"]
 WRITE_ENABLES = ["xdut.xwd0.enable", "xdut.xwd15.enable"]
 PRECHARGE_OFF = 0.4
+CORE = "xdut.xwl"
 
 
 class MeasureError(Exception):
@@ -262,7 +263,7 @@ def setup_before(waves, edge, vdd):
     return edge - max(found) if found else None
 
 
-def read_write(waves, cycles, preset):
+def read_write(waves, cycles, preset, core):
     edges = clock_edges(waves, len(cycles))
     vdd = supply(waves)
     figures = {"bit_errors": 0}
@@ -332,7 +333,7 @@ def read_write(waves, cycles, preset):
     figures["access_ns"] = max(access) * 1e9
     figures["wl_boost_mv"] = min(boost) * 1e3
     figures["wl_peak_v"] = max(peak)
-    figures["vmax_v"] = boosted_stress(waves)
+    figures["vmax_v"] = boosted_stress(waves, core)[0]
     figures["boost_to_sae_ns"] = worst(sae_margin, 1e9, MISSING_NS)
     figures["peak_to_step_ns"] = worst(step_margin, 1e9, MISSING_NS)
     figures["step_hold_mv"] = max(value * 1e3 if value is not None else vdd * 1e3 for value in hold)
@@ -367,13 +368,19 @@ def worst(values, scale, missing):
     return min(value * scale if value is not None else missing for value in values)
 
 
-def boosted_stress(waves):
-    """Largest voltage between a boosted node (VB, a wordline) and the lowest node that a device of
-    the boosted domain can reach at the same instant (VSS or a bitline undershoot)."""
-    high = np.maximum.reduce([waves["xdut.vb"], waves["xdut.wlr"], *[waves[f"xdut.wl{row}"] for row in range(WORDS)]])
+def boosted_stress(waves, core):
+    """(volts, device, time) of the largest voltage across two terminals of a device in the boosted
+    domain: every device of the wordline core (core, from stress.devices), internal nodes included,
+    and the access devices of the array and the replica, whose gates are the wordlines, against the
+    lowest of VSS and the bitlines."""
+    worst = stress.stress(waves, core)
+    high = np.maximum.reduce([waves["xdut.wlr"], *[waves[f"xdut.wl{row}"] for row in range(WORDS)]])
     low = np.minimum.reduce([np.zeros_like(high), *[waves[f"xdut.bl{bit}"] for bit in range(BITS)],
                              *[waves[f"xdut.blb{bit}"] for bit in range(BITS)]])
-    return float((high - low).max())
+    index = int(np.argmax(high - low))
+    if high[index] - low[index] > worst[0]:
+        return float(high[index] - low[index]), "an access device of the array", float(waves.time[index])
+    return worst
 
 
 def rail_low(waves, after, vdd):
@@ -443,11 +450,16 @@ def main(argv):
     folder = Path(argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ""))
     try:
         if argv[1] == "rw":
-            figures = read_write(read(folder / "macro_rw.raw"), schedule.read_write(), schedule.read_write_preset())
+            subckts, top = stress.read_netlist(folder / "run.sp")
+            core = stress.devices(subckts, top, CORE)
+            waves = read(folder / "macro_rw.raw")
+            figures = read_write(waves, schedule.read_write(), schedule.read_write_preset(), core)
+            volts, device, when = boosted_stress(waves, core)
+            print(f"measure.macro: {volts:.4f} V across {device} at {when * 1e9:.3f} ns", file=sys.stderr)
         else:
             cycles, stored, _ = schedule.wake()
             figures = wake(read(folder / "wake.raw"), cycles, stored, schedule.wake_q_preset())
-    except (RawError, MeasureError) as error:
+    except (RawError, MeasureError, stress.NetlistError) as error:
         print(f"measure.macro: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -6,6 +6,8 @@ from measure.schedule import BITS, Cycle, PERIOD, WORDS
 
 VDD = 1.2
 STEP_NS = 0.01
+# one pull-down of the wordline core, on row 0
+CORE = [("xdut.xwl.x1", "sky130_fd_pr__nfet_01v8", ["xdut.wl0", "xdut.xwl.xdriver0_down", "0", "0"])]
 
 
 class Builder:
@@ -21,6 +23,7 @@ class Builder:
         names = [f"q{bit}" for bit in range(BITS)] + [f"xdut.wl{row}" for row in range(WORDS)]
         names += ["xdut.sae", "xdut.step", "xdut.wlen", "xdut.boost", "xdut.wlr", "xdut.pren", "sleep"]
         self.waves["xdut.selb"] = np.full_like(self.time, VDD)
+        self.waves["xdut.xwl.xdriver0_down"] = np.zeros_like(self.time)
         names += macro.PREDECODE + macro.WRITE_DATA + macro.INPUTS + macro.WRITE_ENABLES
         for name in names:
             self.waves[name] = np.zeros_like(self.time)
@@ -89,7 +92,7 @@ def two_reads(first, second):
 
 def test_known_read_figures():
     builder, cycles, preset = two_reads({}, {})
-    figures = macro.read_write(builder.raw(), cycles, preset)
+    figures = macro.read_write(builder.raw(), cycles, preset, CORE)
     assert figures["bit_errors"] == 0
     assert figures["access_ns"] == pytest.approx(5.0, abs=0.02)
     assert figures["wl_boost_mv"] == pytest.approx(500, abs=1)
@@ -120,14 +123,14 @@ def test_known_read_figures():
 @pytest.mark.parametrize("order", [(11.2, 10.5), (10.5, 11.2)])
 def test_address_moving_before_the_row_closes(order):
     builder, cycles, preset = two_reads({"predecode_off_ns": order[0]}, {"predecode_off_ns": order[1]})
-    assert macro.read_write(builder.raw(), cycles, preset)["race_after_close_ns"] == pytest.approx(-0.3, abs=0.02)
+    assert macro.read_write(builder.raw(), cycles, preset, CORE)["race_after_close_ns"] == pytest.approx(-0.3, abs=0.02)
 
 
 @pytest.mark.parametrize("order", [(10.7, 12.0), (12.0, 10.7)])
 def test_window_closing_late(order):
     builder, cycles, preset = two_reads({"wlen_off_ns": order[0], "predecode_off_ns": 12.5},
                                         {"wlen_off_ns": order[1], "predecode_off_ns": 12.5})
-    figures = macro.read_write(builder.raw(), cycles, preset)
+    figures = macro.read_write(builder.raw(), cycles, preset, CORE)
     assert figures["clk_to_wlen_fall_ns"] == pytest.approx(2.0, abs=0.02)
     assert figures["race_after_close_ns"] == pytest.approx(0.5, abs=0.02)
 
@@ -135,19 +138,19 @@ def test_window_closing_late(order):
 @pytest.mark.parametrize("order", [(0.5, 2.4), (2.4, 0.5)])
 def test_precharge_still_on_as_the_row_opens(order):
     builder, cycles, preset = two_reads({"pren_ns": order[0]}, {"pren_ns": order[1]})
-    assert macro.read_write(builder.raw(), cycles, preset)["pren_before_wordline_ns"] == pytest.approx(-0.4, abs=0.02)
+    assert macro.read_write(builder.raw(), cycles, preset, CORE)["pren_before_wordline_ns"] == pytest.approx(-0.4, abs=0.02)
 
 
 @pytest.mark.parametrize("order", [(2.0, 0.9), (0.9, 2.0)])
 def test_shortest_setup_is_taken(order):
     builder, cycles, preset = two_reads({"setup_ns": order[0]}, {"setup_ns": order[1]})
-    assert macro.read_write(builder.raw(), cycles, preset)["setup_ns"] == pytest.approx(0.9, abs=0.02)
+    assert macro.read_write(builder.raw(), cycles, preset, CORE)["setup_ns"] == pytest.approx(0.9, abs=0.02)
 
 
 @pytest.mark.parametrize("order", [(0.0, 0.03), (0.03, 0.0)])
 def test_bitline_not_restored_at_release(order):
     builder, cycles, preset = two_reads({"droop": order[0]}, {"droop": order[1]})
-    figures = macro.read_write(builder.raw(), cycles, preset)
+    figures = macro.read_write(builder.raw(), cycles, preset, CORE)
     assert figures["restore_split_mv"] == pytest.approx(30, abs=0.5)
     assert figures["restore_level_mv"] == pytest.approx(30, abs=0.5)
 
@@ -155,13 +158,13 @@ def test_bitline_not_restored_at_release(order):
 @pytest.mark.parametrize("order", [(0.0, 0.6), (0.6, 0.0)])
 def test_write_driver_on_in_a_read(order):
     builder, cycles, preset = two_reads({"write_enable": order[0]}, {"write_enable": order[1]})
-    assert macro.read_write(builder.raw(), cycles, preset)["read_write_enable_mv"] == pytest.approx(600, abs=1)
+    assert macro.read_write(builder.raw(), cycles, preset, CORE)["read_write_enable_mv"] == pytest.approx(600, abs=1)
 
 
 def test_precharge_never_released_fails():
     builder, cycles, preset = two_reads({}, {"pren_ns": 30.0, "restore_ns": 31.0})
     with pytest.raises(macro.MeasureError):
-        macro.read_write(builder.raw(), cycles, preset)
+        macro.read_write(builder.raw(), cycles, preset, CORE)
 
 
 def test_no_line_moving_after_the_window_fails():
@@ -169,12 +172,12 @@ def test_no_line_moving_after_the_window_fails():
     for name in macro.PREDECODE:
         builder.waves[name][:] = VDD
     with pytest.raises(macro.MeasureError):
-        macro.read_write(builder.raw(), cycles, preset)
+        macro.read_write(builder.raw(), cycles, preset, CORE)
 
 
 def test_stages_of_the_slowest_read():
     builder, cycles, preset = two_reads({"access_ns": 5.0}, {"access_ns": 7.0, "plate_ns": 3.2, "sae_ns": 3.9})
-    figures = macro.read_write(builder.raw(), cycles, preset)
+    figures = macro.read_write(builder.raw(), cycles, preset, CORE)
     assert figures["stage_wlen_ns"] == pytest.approx(1.5, abs=0.02)
     assert figures["stage_wordline_ns"] == pytest.approx(2.0, abs=0.02)
     assert figures["stage_plate_ns"] == pytest.approx(3.2, abs=0.02)
@@ -188,64 +191,88 @@ def test_stages_of_the_slowest_read():
 @pytest.mark.parametrize("order", [(12.0, 10.3), (10.3, 12.0)])
 def test_restore_onto_an_open_wordline(order):
     builder, cycles, preset = two_reads({"restore_ns": order[0]}, {"restore_ns": order[1]})
-    assert macro.read_write(builder.raw(), cycles, preset)["restore_after_wl_ns"] == pytest.approx(-0.5, abs=0.02)
+    assert macro.read_write(builder.raw(), cycles, preset, CORE)["restore_after_wl_ns"] == pytest.approx(-0.5, abs=0.02)
 
 
 def test_restore_that_never_comes():
     builder, cycles, preset = two_reads({}, {"restore_ns": 30.0})
-    assert macro.read_write(builder.raw(), cycles, preset)["restore_after_wl_ns"] == pytest.approx(-20, abs=0.01)
+    assert macro.read_write(builder.raw(), cycles, preset, CORE)["restore_after_wl_ns"] == pytest.approx(-20, abs=0.01)
 
 
 @pytest.mark.parametrize("order", [(0.8, 1.7), (1.7, 0.8)])
 def test_predecode_line_after_the_window(order):
     builder, cycles, preset = two_reads({"predecode_ns": order[0]}, {"predecode_ns": order[1]})
-    assert macro.read_write(builder.raw(), cycles, preset)["wlen_after_predecode_ns"] == pytest.approx(-0.2, abs=0.02)
+    assert macro.read_write(builder.raw(), cycles, preset, CORE)["wlen_after_predecode_ns"] == pytest.approx(-0.2, abs=0.02)
 
 
 @pytest.mark.parametrize("order", [(4.0, 8.0), (8.0, 4.0)])
 def test_slowest_read_is_taken(order):
     builder, cycles, preset = two_reads({"access_ns": order[0]}, {"access_ns": order[1]})
-    assert macro.read_write(builder.raw(), cycles, preset)["access_ns"] == pytest.approx(8.0, abs=0.02)
+    assert macro.read_write(builder.raw(), cycles, preset, CORE)["access_ns"] == pytest.approx(8.0, abs=0.02)
 
 
 @pytest.mark.parametrize("order", [(0.3, 0.6), (0.6, 0.3)])
 def test_lowest_boost_and_highest_peak(order):
     builder, cycles, preset = two_reads({"boost": order[0]}, {"boost": order[1]})
-    figures = macro.read_write(builder.raw(), cycles, preset)
+    figures = macro.read_write(builder.raw(), cycles, preset, CORE)
     assert figures["wl_boost_mv"] == pytest.approx(300, abs=1)
     assert figures["wl_peak_v"] == pytest.approx(1.8, abs=1e-3)
+
+
+def test_core_gate_below_vss_counts():
+    builder, cycles, preset = two_reads({}, {})
+    edge = schedule.edge_time(2)
+    # the pull-down gate of row 0 dips 0.3 V under VSS while the row is still boosted at 1.7 V
+    builder.level("xdut.xwl.xdriver0_down", edge + 3.4e-9, edge + 3.6e-9, -0.3)
+    figures = macro.read_write(builder.raw(), cycles, preset, CORE)
+    assert figures["vmax_v"] == pytest.approx(2.0, abs=1e-3)
+    assert macro.boosted_stress(builder.raw(), CORE)[1] == "xdut.xwl.x1"
+
+
+def test_bitline_under_a_boosted_row_counts():
+    builder, cycles, preset = two_reads({}, {})
+    edge = schedule.edge_time(3)
+    builder.level("xdut.blb5", edge + 3.2e-9, edge + 3.3e-9, -0.15)
+    assert macro.read_write(builder.raw(), cycles, preset, CORE)["vmax_v"] == pytest.approx(1.85, abs=1e-3)
+
+
+def test_core_net_missing_fails():
+    builder, cycles, preset = two_reads({}, {})
+    del builder.waves["xdut.xwl.xdriver0_down"]
+    with pytest.raises(macro.stress.NetlistError):
+        macro.read_write(builder.raw(), cycles, preset, CORE)
 
 
 @pytest.mark.parametrize("order", [(0.1, 0.2), (0.2, 0.1)])
 def test_smallest_split(order):
     builder, cycles, preset = two_reads({"split": order[0]}, {"split": order[1]})
-    assert macro.read_write(builder.raw(), cycles, preset)["bl_split_min_mv"] == pytest.approx(100, abs=2)
+    assert macro.read_write(builder.raw(), cycles, preset, CORE)["bl_split_min_mv"] == pytest.approx(100, abs=2)
 
 
 @pytest.mark.parametrize("order", [(0.1, 0.2), (0.2, 0.1)])
 def test_largest_split(order):
     builder, cycles, preset = two_reads({"split": order[0]}, {"split": order[1]})
-    assert macro.read_write(builder.raw(), cycles, preset)["bl_split_max_mv"] == pytest.approx(200, abs=2)
+    assert macro.read_write(builder.raw(), cycles, preset, CORE)["bl_split_max_mv"] == pytest.approx(200, abs=2)
 
 
 @pytest.mark.parametrize("order", [(2.5, 3.25), (3.25, 2.5)])
 def test_largest_split_at_the_plate(order):
     # The split ramps from 2.0 ns to 150 mV at SAE (3.5 ns): 50 mV at 2.5 ns, 125 mV at 3.25 ns.
     builder, cycles, preset = two_reads({"plate_ns": order[0]}, {"plate_ns": order[1]})
-    assert macro.read_write(builder.raw(), cycles, preset)["split_at_plate_mv"] == pytest.approx(125, abs=2)
+    assert macro.read_write(builder.raw(), cycles, preset, CORE)["split_at_plate_mv"] == pytest.approx(125, abs=2)
 
 
 def test_plate_that_never_rises_counts_the_whole_supply():
     builder, cycles, preset = two_reads({}, {})
     edge = schedule.edge_time(3)
     builder.level("xdut.boost", edge, edge + PERIOD, 0)
-    assert macro.read_write(builder.raw(), cycles, preset)["split_at_plate_mv"] == pytest.approx(VDD * 1e3)
+    assert macro.read_write(builder.raw(), cycles, preset, CORE)["split_at_plate_mv"] == pytest.approx(VDD * 1e3)
 
 
 @pytest.mark.parametrize("order", [(0.03, -0.01), (-0.01, 0.03)])
 def test_vb_and_plate_at_each_release(order):
     builder, cycles, preset = two_reads({"vb_left": order[0], "plate_left": 0.02}, {"vb_left": order[1]})
-    figures = macro.read_write(builder.raw(), cycles, preset)
+    figures = macro.read_write(builder.raw(), cycles, preset, CORE)
     assert figures["vb_release_mv"] == pytest.approx([abs(order[0]) * 1e3, abs(order[1]) * 1e3], abs=0.1)
     assert figures["plate_release_mv"] == pytest.approx([20, 0], abs=0.1)
 
@@ -255,7 +282,7 @@ def test_boost_select_that_never_falls_fails():
     edge = schedule.edge_time(2)
     builder.level("xdut.selb", edge, edge + PERIOD, VDD)
     with pytest.raises(macro.MeasureError):
-        macro.read_write(builder.raw(), cycles, preset)
+        macro.read_write(builder.raw(), cycles, preset, CORE)
 
 
 def write_then_read(write, read):
@@ -272,19 +299,19 @@ def write_then_read(write, read):
 def test_write_step_counts_with_the_reads(order):
     # The row peaks as the plate rises (3.0 ns), so STEP at 3.5 ns leaves 0.5 ns.
     builder, cycles, preset = write_then_read({"step_ns": order[0]}, {"step_ns": order[1]})
-    assert macro.read_write(builder.raw(), cycles, preset)["peak_to_step_ns"] == pytest.approx(0.5, abs=0.02)
+    assert macro.read_write(builder.raw(), cycles, preset, CORE)["peak_to_step_ns"] == pytest.approx(0.5, abs=0.02)
 
 
 def test_write_without_step_fails_the_step_rows():
     builder, cycles, preset = write_then_read({"step": False}, {})
-    figures = macro.read_write(builder.raw(), cycles, preset)
+    figures = macro.read_write(builder.raw(), cycles, preset, CORE)
     assert figures["peak_to_step_ns"] == pytest.approx(macro.MISSING_NS)
     assert figures["step_hold_mv"] == pytest.approx(VDD * 1e3)
 
 
 def test_sae_before_boost_is_negative():
     builder, cycles, preset = two_reads({"plate_ns": 3.0, "sae_ns": 2.6, "step_ns": 3.5}, {})
-    assert macro.read_write(builder.raw(), cycles, preset)["boost_to_sae_ns"] == pytest.approx(-0.4, abs=0.02)
+    assert macro.read_write(builder.raw(), cycles, preset, CORE)["boost_to_sae_ns"] == pytest.approx(-0.4, abs=0.02)
 
 
 def test_wrong_data_counts_bits():
@@ -292,7 +319,7 @@ def test_wrong_data_counts_bits():
     preset = [schedule.checkerboard(word) for word in range(WORDS)]
     builder = Builder(cycles)
     builder.access(2, 0, schedule.inverse(preset[0]))
-    figures = macro.read_write(builder.raw(), cycles, preset)
+    figures = macro.read_write(builder.raw(), cycles, preset, CORE)
     assert figures["bit_errors"] == BITS
 
 
@@ -300,7 +327,7 @@ def test_pull_back_that_never_conducts():
     builder, cycles, preset = two_reads({}, {})
     edge = schedule.edge_time(2)
     builder.level("xdut.wl0", edge + 4.0e-9, edge + 10.8e-9, VDD + 0.2)
-    figures = macro.read_write(builder.raw(), cycles, preset)
+    figures = macro.read_write(builder.raw(), cycles, preset, CORE)
     assert figures["step_hold_mv"] == pytest.approx(200, abs=2)
 
 
@@ -308,14 +335,14 @@ def test_glitch_on_an_unselected_row():
     builder, cycles, preset = two_reads({}, {})
     edge = schedule.edge_time(3)
     builder.level("xdut.wl7", edge + 2e-9, edge + 2.5e-9, 0.4)
-    assert macro.read_write(builder.raw(), cycles, preset)["unselected_wl_max_mv"] == pytest.approx(400, abs=1)
+    assert macro.read_write(builder.raw(), cycles, preset, CORE)["unselected_wl_max_mv"] == pytest.approx(400, abs=1)
 
 
 def test_missing_clock_edges_fail():
     builder, cycles, preset = two_reads({}, {})
     builder.waves["clk"][:] = 0
     with pytest.raises(macro.MeasureError):
-        macro.read_write(builder.raw(), cycles, preset)
+        macro.read_write(builder.raw(), cycles, preset, CORE)
 
 
 def test_wake_time_and_held_q():
@@ -380,4 +407,4 @@ def test_missing_probe_fails(tmp_path):
     rawfile.write(tmp_path / "macro_rw.raw", waves.names, waves.data)
     with pytest.raises(rawfile.RawError):
         macro.read_write(rawfile.read(tmp_path / "macro_rw.raw"), [Cycle(), Cycle(), Cycle("read", 0), Cycle("read", 1), Cycle()],
-                         [schedule.checkerboard(word) for word in range(WORDS)])
+                         [schedule.checkerboard(word) for word in range(WORDS)], CORE)
