@@ -130,7 +130,7 @@ Xresolve2_p resolve2 resolve1 VDDP VDDP sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.
 Xresolve2_n resolve2 resolve1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout about four
 Xresolve3_p resolve3 resolve2 VDDP VDDP sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ end of step
 Xresolve3_n resolve3 resolve2 VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ drives the step driver
-Xstep_p STEP resolve3 VDDP VDDP sky130_fd_pr__pfet_01v8 W=96 L=0.15 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ STEP edge near 0.1 ns into 16 word drivers
+Xstep_p STEP resolve3 VDDP VDDP sky130_fd_pr__pfet_01v8 W=96 L=0.15 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ STEP edge near 0.1 ns into 17 word drivers
 Xstep_n STEP resolve3 VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ end of step
 cw_step STEP VSS 15f
 .ends sram_replica

@@ -21,6 +21,9 @@ xdriver13 SELN13 STEP WL13 VB VDDP CLAMP VSS sram_word_driver
 xdriver14 SELN14 STEP WL14 VB VDDP CLAMP VSS sram_word_driver
 xdriver15 SELN15 STEP WL15 VB VDDP CLAMP VSS sram_word_driver
 
-* replica driver, far end of the VB strip, never stepped
-xdriver_replica SELR VSS WLR VB VDDP CLAMP VSS sram_word_driver
+* replica driver, far end of the VB strip
+* It steps down with the rows so that it deselects from VDDP. Left boosted, the replica row is
+* coupled above VB by its rising pass gate at the close while its pull-down gate dips below VSS,
+* and the pull-down sees more than 1.95 V.
+xdriver_replica SELR STEP WLR VB VDDP CLAMP VSS sram_word_driver
 .ends sram_wordline

@@ -28,6 +28,11 @@ block's shortest benches there once, outside CI:
      - 1.14
      - 70
      - high
+   * - ff_cold_high_supply
+     - ff
+     - 1.26
+     - 0
+     - high
    * - fs_cold_low_supply
      - fs
      - 1.14
@@ -39,15 +44,19 @@ block's shortest benches there once, outside CI:
      - 70
      - typical
 
-ss_cold is the sign-off corner itself and stands here as the MIM-low half of the ss pair. At
-each case we ran the wordline core's own bench, the read SNM and the sense amplifier offset
-(30 mismatch samples each), the column read with mismatch (30 samples) and the standby bench.
-All of it was made by ``make crossings`` on commit 929f488, with the wordline core extracted from
-its drawn layout (capacitance only) and every other block from its schematic. The whole macro
-(macro_rw) at ff_hot_low_supply did not finish: its run was killed when the machine ran out of
-memory beside other runs, and it was not repeated. After this run the word driver's pass-gate
-pull-down went from 3 um to 6 um (Design failures, wrong reads with the row behind a boosted
-VB), and the crossings were not run again on it.
+ss_cold is the sign-off corner itself and stands here as the MIM-low half of the ss pair.
+ff_cold_high_supply takes the highest supply at 0 C with the MIM and wiring high, where a
+boosted node couples hardest as a row closes. At each case ``make crossings`` runs the wordline
+core's own bench, the read SNM and the sense amplifier offset (30 mismatch samples each), the
+column read with mismatch (30 samples) and the standby bench, and it runs the whole macro
+(macro_rw) at ff_hot_low_supply and ff_cold_high_supply. The wordline core is extracted from
+its drawn layout (capacitance only) and every other block comes from its schematic.
+
+The core bench and macro_rw ran on the current circuit, in ``signoff sim`` runs of each case.
+The sampled benches and the standby bench ran at ff_cold_high_supply on the current circuit too,
+and at the other five cases in ``make crossings`` on commit 929f488, before the word driver's
+pass-gate pull-down went from 3 um to 6 um and before the replica's driver stepped down with
+the rows (Design failures). They were not run again there.
 
 Rows of the specification and the project
 -----------------------------------------
@@ -60,6 +69,7 @@ Rows of the specification and the project
      - ss_cold
      - ss_cold_mim_high
      - ff_hot_low_supply
+     - ff_cold_high_supply
      - fs_cold_low_supply
      - sf_hot_high_supply
    * - read_snm, worst of 30 (mV)
@@ -67,6 +77,7 @@ Rows of the specification and the project
      - 164.7
      - 150.3
      - 175.2
+     - 218.6
      - 181.9
      - 202.3
    * - sense_offset, sigma of 30 (mV)
@@ -74,9 +85,11 @@ Rows of the specification and the project
      - 10.1
      - 10.1
      - 11.0
+     - 10.6
      - 11.3
      - 10.7
    * - weak_cell_read, samples with a wrong read, of 30
+     - 0
      - 0
      - 0
      - 0
@@ -88,6 +101,7 @@ Rows of the specification and the project
      - 720, 1178
      - 845, 1178
      - 226, 1107
+     - 778, 1255
      - -8, 1183
      - 708, 1213
    * - standby (uA)
@@ -95,6 +109,7 @@ Rows of the specification and the project
      - 0.0049
      - 0.0049
      - 1.33
+     - 0.074
      - 0.052
      - 0.092
    * - standby_stretch (uA)
@@ -104,7 +119,9 @@ Rows of the specification and the project
      - 1.33, missed
      - met
      - met
+     - met
    * - standby_array_state, unresolved cells
+     - 0
      - 0
      - 0
      - 0
@@ -116,6 +133,7 @@ Rows of the specification and the project
      - 2.2
      - 2.2
      - 4.7
+     - 4.2
      - 2.8
      - 4.7
 
@@ -123,6 +141,63 @@ The three wrong samples at fs_cold_low_supply are the late row of the Design fai
 selected row opened up to 0.8 ns behind the replica wordline, so SAE came before its bitlines
 had moved. The stretch miss at ff_hot_low_supply is the same leakage that misses the stretch at
 ff_hot in sign-off.
+
+Whole macro
+-----------
+
+macro_rw writes and reads the checkerboard and its inverse at 50 MHz with the extracted core, as
+in sign-off, and its rows are the macro's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ff_hot_low_supply
+     - ff_cold_high_supply
+   * - function, bit errors
+     - 0
+     - 0
+     - 0
+   * - access (ns)
+     - at most 10
+     - 2.27
+     - 1.84
+   * - wordline_boost (mV)
+     - at least 300
+     - 413
+     - 477
+   * - wordline_peak (V)
+     - at most 1.95
+     - 1.565
+     - 1.749
+   * - device_voltage, every terminal of the core and the access devices (V)
+     - at most 1.95
+     - 1.573
+     - 1.762
+   * - bitline_split_max (mV)
+     - at most 400
+     - 967, missed
+     - 1168, missed
+   * - step_hold (mV)
+     - at most 50
+     - 14.5
+     - 3.6
+   * - peak_before_step (ns)
+     - at least 0
+     - 0.45
+     - 0.09
+   * - vb_undershoot (mV)
+     - at least -100
+     - -64
+     - -78
+   * - restore_after_wordline (ns)
+     - at least 0
+     - 0.48
+     - 0.41
+
+Every other row of the macro is met at both cases. bitline_split_max is missed as at every
+sign-off corner (``signoff/pending``).
 
 Wordline core
 -------------
@@ -138,84 +213,95 @@ are held here against the limits of the macro's rows on the same quantity.
      - ss_cold
      - ss_cold_mim_high
      - ff_hot_low_supply
+     - ff_cold_high_supply
      - fs_cold_low_supply
      - sf_hot_high_supply
    * - wl_boost_mv (core_boost)
      - at least 300
-     - 391
-     - 464
-     - 434
-     - 295, missed
-     - 474
-   * - vmax_v, largest voltage across a VB-domain device (device_voltage)
+     - 364
+     - 438
+     - 418
+     - 485
+     - 366
+     - 449
+   * - vmax_v, largest voltage across two terminals of a device of the core (core_device_voltage)
      - at most 1.95
-     - 1.73
-     - 1.81
-     - 1.73
-     - 1.75
-     - 1.87
+     - 1.59
+     - 1.61
+     - 1.58
+     - 1.77
+     - 1.71
+     - 1.74
    * - split_at_plate_mv (core_plate_leads)
      - at most 50
-     - 0.05
-     - 0.12
-     - 0.06
-     - 0.01
-     - 0.19
+     - 0.02
+     - 0.08
+     - 0.02
+     - 0.02
+     - 0.00
+     - 0.09
    * - vb_release_mv, plate_release_mv (core_vb_restored, core_plate_restored)
      - at most 20
-     - 3.3, 2.3
-     - 6.2, 5.5
+     - 2.7, 2.2
+     - 5.5, 5.8
      - 0.6, 0.2
-     - 1.1, 1.1
-     - 0.4, 0.4
+     - 0.3, 0.4
+     - 0.8, 0.7
+     - 0.4, 0.5
    * - unselected_wl_max_mv (unselected_wordline)
      - at most 100
-     - 7.7
-     - 8.0
-     - 16.1
-     - 13.7
+     - 7.2
+     - 7.4
      - 14.6
+     - 12.6
+     - 13.1
+     - 13.1
    * - bl_split_mv at SAE (bitline_signal)
      - at least 170
-     - 1174
-     - 1177
-     - 921
-     - 1170
-     - 1145
+     - 1171
+     - 1175
+     - 975
+     - 1176
+     - 1152
+     - 1146
    * - t_sae_minus_boost_ns (boost_before_sae)
      - at least 0
-     - 1.29
      - 1.25
-     - 0.64
-     - 1.96
-     - 0.54
+     - 1.21
+     - 0.59
+     - 0.46
+     - 1.22
+     - 0.53
    * - step_hold_mv (step_hold)
      - at most 50
-     - 296, missed
-     - 363, missed
-     - 10.9
-     - 67.0, missed
-     - 9.9
+     - 273, missed
+     - 343, missed
+     - 12
+     - 2.8
+     - 89, missed
+     - 9.7
    * - t_step_minus_peak_ns (peak_before_step)
      - at least 0
-     - 1.23
-     - 1.21
-     - -0.008, missed
-     - 1.51
+     - 1.18
+     - 1.17
+     - -0.011, missed
      - -0.004, missed
+     - 1.39
+     - 0.006
    * - vb_low_mv (vb_undershoot)
      - at least -100
-     - -75
-     - -74
-     - -70
-     - -70
-     - -81
+     - -71
+     - -71
+     - -63
+     - -76
+     - -58
+     - -77
 
-Every case keeps the device voltage, the unselected rows, the plate ahead of the bitlines, the
-release levels, the split and the order of plate and SAE. With fs at 1.14 V and 0 C the boost is
-295 mV, 5 mV under core_boost's limit, because the plate there leads the row by the most and
-the row charges from the capacitor alone. The step-down misses as at the slow sign-off corners,
-worst with the MIM high at ss (363 mV 0.3 ns after STEP), and at the two hot cases the STEP edge
-lifts the wordline by a few mV just after its flat peak. VB no longer undershoots at any case.
-These misses are listed in ``signoff/pending`` (crossings-step-down, crossings-core-boost,
-crossings-weak-read and crossings-macro).
+Every case keeps the boost, the device voltage, the unselected rows, the plate ahead of the
+bitlines, the release levels, the split and the order of plate and SAE. The largest device
+voltage, 1.77 V at ff_cold_high_supply, is VB at its peak against the selected replica row's
+grounded pass gate. The step-down misses as at the slow sign-off corners, worst with the MIM high
+at ss (343 mV 0.3 ns after STEP), and at ff with the MIM high the STEP edge lifts the wordline
+by a few mV just after its flat peak (11 ps late at 1.14 V and 70 C, 4 ps late at 1.26 V and
+0 C). VB no longer undershoots at any case. These misses are listed in ``signoff/pending``
+(crossings-step-down).

@@ -11,9 +11,9 @@ Every figure below names its source: the whole macro at transistor level with th
 extracted from its layout, a schematic bench, the sequencer's flow, or the timed model. Unless a
 figure says otherwise it comes from the runs of commit 929f488 that the README names. The word
 driver's pass-gate pull-down, the boost select and the VB precharge were widened after those
-runs (Design failures). Short runs at ss_cold, sf_cold and fs_hot shortened the access by 0.13 ns
-(ss_cold) to 0.44 ns (fs_hot) and moved the boost to 364 mV (ss_cold), 429 mV (sf_cold) and
-381 mV (fs_hot).
+runs, and the replica's driver now steps down with the rows (Design failures). The access
+times, the stages of the slowest read and the boost and step-down table come from macro_rw runs
+of the current circuit at the five corners.
 
 Pins
 ----
@@ -180,11 +180,11 @@ the checkerboard run (whole macro, extracted core).
      - fs_hot
      - limit
    * - access, CLK to Q (ns)
-     - 2.75
-     - 5.11
-     - 1.81
-     - 4.41
-     - 2.74
+     - 2.67
+     - 5.00
+     - 1.74
+     - 4.36
+     - 2.33
      - 10
    * - cycle (ns)
      - 20
@@ -207,31 +207,31 @@ edge), whole macro with the extracted core:
      - 0.73
      - 1.33
    * - bottom plate at half swing
-     - 1.55
-     - 2.90
+     - 1.48
+     - 2.79
    * - selected wordline at 90% of VDDP
-     - 1.74
-     - 3.07
+     - 1.63
+     - 2.94
    * - SAE at half swing
-     - 2.28
-     - 4.18
+     - 2.20
+     - 4.08
    * - last Q bit at half swing
-     - 2.75
-     - 5.11
+     - 2.67
+     - 5.00
    * - STEP at half swing
-     - 2.83
-     - 5.21
+     - 2.75
+     - 5.12
    * - wordline below 10% of VDD, from CLK falling
-     - 2.03
-     - 3.64
+     - 2.05
+     - 3.68
    * - every bitline back above 90% of VDDP, from CLK falling
-     - 4.63
-     - 8.61
+     - 3.95
+     - 7.54
 
 At ss_cold the window opens 1.33 ns after CLK. The plate reaches half swing as the selected
-wordline rises, before its 90% point, and SAE follows the replica's trip 4.18 ns after CLK. Q is
+wordline rises, before its 90% point, and SAE follows the replica's trip 4.08 ns after CLK. Q is
 out before STEP steps the row down. The bitlines are restored within the low half at every
-corner, 8.61 ns after CLK falls at ss_cold.
+corner, 7.54 ns after CLK falls at ss_cold.
 
 .. image:: access_tt.png
 
@@ -328,7 +328,8 @@ cell current from the start. SAE waits for the replica's trip, the read qualifie
 Once SAE has fired, or in a write once the replica has tripped with the plate up, STEP returns
 the wordline to VDDP through a PMOS pull-back for the rest of the window. The plate falls at the
 window's close and the precharge takes VB back two stages later. Figures are the whole macro with
-the extracted core (``signoff sim`` runs of macro_rw and of the model bench on commit 929f488).
+the extracted core: ``signoff sim`` runs of macro_rw on the current circuit, and of the model
+bench (the energies) on commit 929f488.
 
 .. list-table::
    :header-rows: 1
@@ -341,53 +342,60 @@ the extracted core (``signoff sim`` runs of macro_rw and of the model bench on c
      - fs_hot
      - limit
    * - wordline boost above VDD (mV)
-     - 436
-     - 386
-     - 478
-     - 447
-     - 325
+     - 413
+     - 359
+     - 460
+     - 425
+     - 377
      - at least 300
    * - wordline peak (V)
-     - 1.646
-     - 1.537
-     - 1.749
-     - 1.596
-     - 1.613
+     - 1.624
+     - 1.513
+     - 1.732
+     - 1.577
+     - 1.650
+     - at most 1.95
+   * - largest voltage across two terminals of one device (V)
+     - 1.638
+     - 1.562
+     - 1.743
+     - 1.586
+     - 1.828
      - at most 1.95
    * - largest split as the plate passes half swing (mV)
-     - 0.6
-     - 1.6
      - 0.5
-     - 35.1
-     - 0.5
+     - 1.1
+     - 0.4
+     - 33.0
+     - 0.4
      - at most 50
    * - split at SAE, smallest and largest (mV)
-     - 1056, 1124
-     - 1146, 1164
-     - 925, 958
+     - 1078, 1141
+     - 1145, 1164
+     - 971, 1019
      - 1162, 1170
-     - 468, 540
+     - 929, 955
      - at least 170
    * - VB from VDDP and the plate from VSS at the worst release (mV)
-     - 0.9, 0.9
-     - 6.2, 5.1
-     - 1.1, 0.8
-     - 5.9, 3.1
-     - 1.1, 0.9
+     - 0.6, 0.6
+     - 5.5, 5.5
+     - 0.6, 0.5
+     - 4.7, 2.9
+     - 0.6, 0.5
      - at most 20
    * - lowest VB minus VDDP (mV)
-     - -76
-     - -73
-     - -79
-     - -89
+     - -71
      - -72
+     - -72
+     - -93
+     - -62
      - at least -100
    * - wordline from VDDP 0.3 ns after STEP (mV)
-     - 29
-     - 310
-     - 1
-     - 251
-     - 3
+     - 33
+     - 287
+     - 2
+     - 259
+     - 4
      - at most 50
    * - read energy with the wordline held boosted (pJ)
      - 8.35
@@ -413,11 +421,20 @@ the extracted core (``signoff sim`` runs of macro_rw and of the model bench on c
 
 The held figures come from the same transistor run on a copy of the macro in which STEP never
 reaches the core, so the wordline stays boosted until WLEN falls. The step-down costs energy in
-this design, in reads and in writes: every STEP edge switches the set pairs of all 16 drivers
+this design, in reads and in writes: every STEP edge switches the set pairs of all 17 drivers
 and the 96 um STEP driver, while the stepped row only returns its boost charge to VDDP. The
-step-down still ends the boosted stress on the selected row's cells early in the window. At
+energies were priced while the replica's driver was not yet stepped, with 16 set pairs on STEP.
+The step-down still ends the boosted stress on the selected row's cells early in the window. At
 ss_cold and sf_cold the row comes within 50 mV of VDDP only about 0.6 ns after STEP, which misses
 the project's 0.3 ns (``signoff/pending``).
+
+No device sees more than 1.95 V across any two terminals. The table's device voltage is the
+highest over every pair of terminals of every device of the drawn core, internal nodes
+included, and of the array's access devices, at every time point of macro_rw. Its worst,
+1.828 V at fs_hot, is VB at its peak against a node of the replica's driver (the drain of the
+pass device's copy, about 70 mV under VSS) while the plate leads the replica row. The replica
+row steps down with the rows, so it deselects from VDDP like them. At ff, 1.26 V, 0 C with the
+MIM and wiring high, where a row couples hardest at its close, the highest is 1.762 V (Crossings).
 
 The boost's benefit is measured on a column read (``benches/boost_benefit.sp``, schematic) run
 twice, as drawn and with the plate held low. The time from the selected wordline's 50% point to

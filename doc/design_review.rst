@@ -410,8 +410,26 @@ That leaves (1.16 - 0.12) pC over (1.0 + 1.18) pF, about 0.47 V of boost, agains
 that the boost needs at this corner (30 mV over the limit). The whole macro gives
 386 mV. The rest goes through the precharge device while its
 gate rises and into junctions this count leaves out. At ff_hot with the MIM high the selected
-row peaks at 1.749 V and no device of the VB domain sees more than
-1.770 V, under the 1.95 V limit.
+row peaks at 1.732 V, and no device sees more than 1.743 V across any two terminals, under the
+1.95 V limit (macro_rw on the current circuit).
+
+Device voltage
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - At ff, 1.26 V, 0 C, MIM high, the unstepped replica row put 1.958 V across its pull-down.
+     - requirement missed
+     - The replica steps down with the rows.
+     - core_device_voltage, device_voltage over every terminal, crossing ff_cold_high_supply.
 
 Project rows
 ------------
@@ -494,10 +512,11 @@ Project rows
      - model.model_t_output_ns, SAE to the last Q bit into 50 fF from the model's block run
      - at most 1.2 ns, the output stage's budget in the plan
 
-``signoff/sram_wordline.toml`` holds four rows on the drawn core alone, at the five corners on
+``signoff/sram_wordline.toml`` holds five rows on the drawn core alone, at the five corners on
 the extracted netlist: core_boost (``wordline.wl_boost_mv``, at least 300 mV), core_plate_leads
 (``wordline.split_at_plate_mv``, at most 50 mV), core_vb_restored and core_plate_restored
-(``wordline.vb_release_mv`` and ``plate_release_mv``, at most 20 mV).
+(``wordline.vb_release_mv`` and ``plate_release_mv``, at most 20 mV), and core_device_voltage
+(``wordline.vmax_v``, at most 1.95 V across any two terminals of any device of the core).
 
 CPU time
 --------

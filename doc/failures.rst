@@ -377,6 +377,34 @@ Nodesets on removed nodes
    ngspice stops on a .nodeset of a node that no longer exists. The replica's rework removed its
    ready nodes and the column and core benches stopped. Both decks list the current nodes.
 
+Device voltage
+--------------
+
+Device voltage taken on a few nodes
+   ``macro_rw.vmax_v`` took the highest of VB, WLR and the wordlines against the lowest of VSS
+   and the bitlines, and the core bench compared nodes only within each block's own list. An
+   internal gate node driven below VSS never entered either figure, so a pull-down whose drain
+   sat on a boosted wordline and whose gate dipped under ground went unseen. Both benches now
+   take every pair of terminals of every device of the drawn core, internal nodes included,
+   from the netlist that the run simulated (``measure/stress.py``), and the core configuration
+   holds its figure to 1.95 V in the row core_device_voltage.
+
+Replica pull-down over 1.95 V at ff, 1.26 V, 0 C
+   With the MIM and wiring high, the replica driver's wordline pull-down saw up to 1.958 V from
+   drain to gate in the whole macro, over 1.95 V at 16 of its window closes, and 1.986 V in the
+   core bench (crossing ff_cold_high_supply, extracted core). The replica driver had its STEP input
+   tied to VSS, so WLR was still fully boosted when SELR deselected it, and the rising pass gate
+   coupled it above VB. At the same instant ``active`` fell and, through the overlap of the
+   pull-down gate's own devices and the drawn active-to-down wiring, pushed ``down`` below VSS
+   before its pull-up came on. The replica now steps down with the rows, so WLR too is at VDDP
+   when it deselects, and its STEP track runs up to the replica's row in the layout. At the same
+   crossing the largest device voltage is 1.762 V (macro) and 1.768 V (core bench), on VB
+   against the replica's grounded pass gate. This was the first attempt, and it held. Against
+   the same benches on the circuit before it, step_hold went from 296 mV to 287 mV (ss_cold) and
+   from 256 mV to 259 mV (sf_cold), the core bench's step-down at fs_cold_low_supply from 87 mV
+   to 89 mV, and bitline_split_max moved by under 0.5%. restore_after_wordline fell from
+   2.23 ns to 1.27 ns at sf_cold, because WLR now falls from VDDP, and stays positive everywhere.
+
 Layout
 ------
 

@@ -482,7 +482,7 @@ wire back_idle_mid 5
 wire active 5
 wire CLAMP 6
 wire down 6
-wire STEP 7 $step_x $driver_vss_x
+wire STEP 7 $step_x
 wire WL 7 [expr {$wl_end - 0.2}]
 wire pass_gate 9
 wire back_set_mid 8
@@ -549,11 +549,11 @@ foreach net {VDDP VSS VB} {
     rect metal3 [expr {$xb - 0.4}] [expr {$boost_height - 0.1}] [expr {$xb + 0.4}] $yhigh
 }
 
-# STEP up the 16 rows; the replica's STEP track goes to VSS
+# STEP up the 16 rows and the replica
 tag STEP metal3 [expr {$step_x - 0.2}] [expr {[row_y 0 STEP] - 0.2}] [expr {$step_x + 0.2}] \
-    [expr {[row_y 15 STEP] + 0.2}]
-set vias [list $driver_vss_x [row_y 16 STEP]]
-for {set k 0} {$k < 16} {incr k} {lappend vias $step_x [row_y $k STEP]}
+    [expr {[row_y 16 STEP] + 0.2}]
+set vias {}
+for {set k 0} {$k <= 16} {incr k} {lappend vias $step_x [row_y $k STEP]}
 foreach {x y} $vias {
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.14}] [expr {$x + 0.2}] [expr {$y + 0.14}]
     square via2 $x $y 0.28
