@@ -277,20 +277,9 @@ xsense15 BL15 BLB15 SAE SO15 SON15 vddp 0 sram_sense_amp
 set filetype=binary
 run
 
-* every net of the core's devices, for their terminal voltages (measure.stress)
-set core_nets = ( vb vddp boost selb selr step clamp wlr )
-foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  set core_nets = ( $core_nets wl{$row} seln{$row} )
-end
-foreach net window window_b window_late release_b release_mid precharge_gate start_b
-  set core_nets = ( $core_nets xcore.xboost_{$net} )
-end
-foreach driver 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 _replica
-  foreach net select idle release pass_gate pass_down_mid back_gate back_idle_mid back_set_mid active down_mid down
-    set core_nets = ( $core_nets xcore.xdriver{$driver}_{$net} )
-  end
-end
-write wordline.raw $core_nets
+* Every vector goes to the raw file, so that the device voltages (measure.stress) reach every net
+* of the core as simulated, including nets that a changed core adds.
+write wordline.raw
 
 let level = v(vddp)[0]
 let half = 0.5*level

@@ -960,3 +960,8 @@ per run:
      - 80
 
 
+The ``.ci/run`` of commit 00dacfa, with the replica's step-down and the device voltage over every
+terminal, took 118 minutes on the same seven jobs: 92 minutes for the macro's rows and 15 for its
+faults, and beside them 24 minutes for the core's rows and 47 for its faults. It failed on the
+core's fault ``plate_from_precharge_copy`` (Design failures, core bench voided under the plate
+fault), and the commit after it mends the core bench.

@@ -405,6 +405,14 @@ Replica pull-down over 1.95 V at ff, 1.26 V, 0 C
    to 89 mV, and bitline_split_max moved by under 0.5%. restore_after_wordline fell from
    2.23 ns to 1.27 ns at sf_cold, because WLR now falls from VDDP, and stays positive everywhere.
 
+Core bench voided under the plate fault
+   The core bench first wrote only a typed list of the core's nets. The planted fault
+   ``plate_from_precharge_copy`` adds nets to the boost generator, so the device voltage stopped
+   on a missing vector, the post script failed and every figure of the run was void, and
+   ``.ci/run`` reported that the fault no longer failed core_plate_leads. The bench now writes
+   every vector of the run (about 220 MB), and under the fault core_plate_leads reads 63.9 mV at
+   ss_cold again.
+
 Layout
 ------
 
