@@ -279,8 +279,7 @@ cw_wl10 WL10 0 16f
 * stored data
 * Row 5 holds 0 1 0 1 0 on the full columns and row 10 starts with the same word, which the write
 * turns over. The other cells hold the opposite value, so their leakage pulls on the bitline that
-* must stay high, and Q starts opposite to the data, so every read has to move it. Without uic the
-* presets set the operating point and are then released.
+* must stay high, and Q starts opposite to the data, so every read has to move it.
 .ic v(xcell0_0.q)={vdd} v(xcell1_0.q)={vdd} v(xcell2_0.q)={vdd} v(xcell3_0.q)={vdd}
 + v(xcell4_0.q)={vdd} v(xcell5_0.q)=0 v(xcell6_0.q)={vdd} v(xcell7_0.q)={vdd} v(xcell8_0.q)={vdd}
 + v(xcell9_0.q)={vdd} v(xcell10_0.q)=0 v(xcell11_0.q)={vdd} v(xcell12_0.q)={vdd}
@@ -304,18 +303,21 @@ cw_wl10 WL10 0 16f
 + v(xcell10_11.q)={vdd} v(xcell10_12.q)=0 v(xcell10_13.q)={vdd} v(xcell10_14.q)=0
 + v(xcell10_15.q)={vdd} v(Q0)={vdd} v(Q1)=0 v(Q2)={vdd} v(Q3)=0 v(Q4)={vdd}
 
-* operating point start
-* The periphery is started from its idle state, in which every node sits at a rail except a few
-* stack and tail nodes. From all zeros the operating point fell back to gmin stepping in about half
-* the samples, at up to three times the cost of the transient. These nodesets are released before
-* the operating point is final, so they move no result, and the cells keep their .ic presets.
+* start
+* The run starts with uic from the periphery's idle state, in which every node sits at a rail
+* except a few stack and tail nodes, and from both sides of every cell, with no operating point.
+* An operating point held to these 745 nodes took about 47 s a sample, more than the transient,
+* because ngspice clears a matrix row across every node for each held node at each iteration; from
+* all zeros it fell back to gmin stepping in about half the samples. The nodes not listed (the
+* devices' own junction and body nodes) are within 2 mV of that operating point by 1.7 ns, before
+* the write's window opens at 1.82 ns, and the read's figures agree within the 100 ps step.
 * control buffers
-.nodeset v(xbuffer_a0.mid)={vdd} v(xbuffer_a1.mid)=0 v(xbuffer_a2.mid)={vdd} v(xbuffer_a3.mid)=0
+.ic v(xbuffer_a0.mid)={vdd} v(xbuffer_a1.mid)=0 v(xbuffer_a2.mid)={vdd} v(xbuffer_a3.mid)=0
 + v(xbuffer_an0.mid)=0 v(xbuffer_an1.mid)={vdd} v(xbuffer_an2.mid)=0 v(xbuffer_an3.mid)={vdd}
 + v(xbuffer_low.mid)={vdd} v(xbuffer_high.mid)=0 v(xbuffer_pren.mid)={vdd} v(xbuffer_rd.mid)={vdd}
 + v(xbuffer_we.mid)=0 v(xbuffer_wlen.mid)={vdd}
 * block inputs and outputs
-.nodeset v(a0)=0 v(a1)={vdd} v(a2)=0 v(a3)={vdd} v(an0)={vdd} v(an1)=0 v(an2)={vdd} v(an3)=0
+.ic v(a0)=0 v(a1)={vdd} v(a2)=0 v(a3)={vdd} v(an0)={vdd} v(an1)=0 v(an2)={vdd} v(an3)=0
 + v(bl0)={vdd} v(bl1)={vdd} v(bl2)={vdd} v(bl3)={vdd} v(bl4)={vdd} v(blb0)={vdd} v(blb1)={vdd}
 + v(blb2)={vdd} v(blb3)={vdd} v(blb4)={vdd} v(boost)=0 v(low)=0 v(high)={vdd} v(we)={vdd} v(pren)=0
 + v(rd)=0 v(sae)=0 v(seln0)={vdd} v(seln1)={vdd} v(seln2)={vdd} v(seln3)={vdd} v(seln4)={vdd}
@@ -329,7 +331,7 @@ cw_wl10 WL10 0 16f
 + v(wl0)=0 v(wl1)=0 v(wl2)=0 v(wl3)=0 v(wl4)=0 v(wl5)=0 v(wl6)=0 v(wl7)=0 v(wl8)=0 v(wl9)=0
 + v(wl10)=0 v(wl11)=0 v(wl12)=0 v(wl13)=0 v(wl14)=0 v(wl15)=0 v(wlen)=0 v(wlr)=0
 * decoder
-.nodeset v(xdecoder.high0_b)={vdd} v(xdecoder.high0_mid)={0.74*vdd} v(xdecoder.high1_b)={vdd}
+.ic v(xdecoder.high0_b)={vdd} v(xdecoder.high0_mid)={0.74*vdd} v(xdecoder.high1_b)={vdd}
 + v(xdecoder.high1_mid)=0 v(xdecoder.high2_b)=0 v(xdecoder.high2_mid)=0 v(xdecoder.high3_b)={vdd}
 + v(xdecoder.high3_mid)=0 v(xdecoder.low0_b)={vdd} v(xdecoder.low0_mid)={0.74*vdd} v(xdecoder.low1_b)={vdd}
 + v(xdecoder.low1_mid)=0 v(xdecoder.low2_b)=0 v(xdecoder.low2_mid)=0 v(xdecoder.low3_b)={vdd}
@@ -345,11 +347,10 @@ cw_wl10 WL10 0 16f
 + v(xdecoder.row12_m1)=0 v(xdecoder.row12_m2)=0 v(xdecoder.row13_m1)=0 v(xdecoder.row13_m2)=0
 + v(xdecoder.row14_m1)=0 v(xdecoder.row14_m2)=0 v(xdecoder.row15_m1)=0 v(xdecoder.row15_m2)=0
 * wordline core
-.nodeset v(xcore.xboost.window)=0 v(xcore.xboost.window_b)={vdd} v(xcore.xboost.window_late)=0
+.ic v(xcore.xboost.window)=0 v(xcore.xboost.window_b)={vdd} v(xcore.xboost.window_late)=0
 + v(xcore.xboost.release_b)={vdd} v(xcore.xboost.release_mid)={vdd} v(xcore.xboost.precharge_gate)=0
 + v(xcore.xboost.start_b)={vdd}
-.nodeset
-+ v(xcore.xdriver0.active)=0 v(xcore.xdriver0.back_gate)={vdd}
+.ic v(xcore.xdriver0.active)=0 v(xcore.xdriver0.back_gate)={vdd}
 + v(xcore.xdriver0.back_idle_mid)={vdd} v(xcore.xdriver0.back_set_mid)=0 v(xcore.xdriver0.down)={vdd}
 + v(xcore.xdriver0.down_mid)={vdd} v(xcore.xdriver0.idle)={vdd} v(xcore.xdriver0.pass_down_mid)=0
 + v(xcore.xdriver0.pass_gate)={vdd} v(xcore.xdriver0.release)=0 v(xcore.xdriver0.select)=0
@@ -415,12 +416,12 @@ cw_wl10 WL10 0 16f
 + v(xcore.xdriver_replica.pass_gate)={vdd} v(xcore.xdriver_replica.release)=0
 + v(xcore.xdriver_replica.select)=0
 * replica
-.nodeset v(xreplica.cell0_q)=0 v(xreplica.cell1_q)=0 v(xreplica.cell2_q)=0 v(xreplica.cell3_q)=0
+.ic v(xreplica.cell0_q)=0 v(xreplica.cell1_q)=0 v(xreplica.cell2_q)=0 v(xreplica.cell3_q)=0
 + v(xreplica.cell4_q)=0 v(xreplica.cell5_q)=0 v(xreplica.read)=0 v(xreplica.read_b)={vdd}
 + v(xreplica.read_mid)=0 v(xreplica.replica_bl)={vdd} v(xreplica.resolve1)={vdd} v(xreplica.resolve2)=0
 + v(xreplica.resolve3)={vdd} v(xreplica.sae_b)={vdd} v(xreplica.trip)=0
 * other side of every cell
-.nodeset v(xcell0_0.qb)=0 v(xcell0_1.qb)={vdd} v(xcell0_2.qb)=0 v(xcell0_3.qb)={vdd}
+.ic v(xcell0_0.qb)=0 v(xcell0_1.qb)={vdd} v(xcell0_2.qb)=0 v(xcell0_3.qb)={vdd}
 + v(xcell0_4.qb)=0 v(xcell1_0.qb)=0 v(xcell1_1.qb)={vdd} v(xcell1_2.qb)=0 v(xcell1_3.qb)={vdd}
 + v(xcell1_4.qb)=0 v(xcell2_0.qb)=0 v(xcell2_1.qb)={vdd} v(xcell2_2.qb)=0 v(xcell2_3.qb)={vdd}
 + v(xcell2_4.qb)=0 v(xcell3_0.qb)=0 v(xcell3_1.qb)={vdd} v(xcell3_2.qb)=0 v(xcell3_3.qb)={vdd}
@@ -443,7 +444,7 @@ cw_wl10 WL10 0 16f
 + v(xcell10_10.qb)={vdd} v(xcell10_11.qb)=0 v(xcell10_12.qb)={vdd} v(xcell10_13.qb)=0
 + v(xcell10_14.qb)={vdd} v(xcell10_15.qb)=0
 * write drivers
-.nodeset v(xwrite0.data_b)=0 v(xwrite0.enable)=0 v(xwrite0.enable_b)={vdd} v(xwrite0.enable_mid)=0
+.ic v(xwrite0.data_b)=0 v(xwrite0.enable)=0 v(xwrite0.enable_b)={vdd} v(xwrite0.enable_mid)=0
 + v(xwrite0.pull)={0.76*vdd} v(xwrite1.data_b)={vdd} v(xwrite1.enable)=0 v(xwrite1.enable_b)={vdd}
 + v(xwrite1.enable_mid)=0 v(xwrite1.pull)={0.76*vdd} v(xwrite2.data_b)=0 v(xwrite2.enable)=0
 + v(xwrite2.enable_b)={vdd} v(xwrite2.enable_mid)=0 v(xwrite2.pull)={0.76*vdd}
@@ -451,7 +452,7 @@ cw_wl10 WL10 0 16f
 + v(xwrite3.pull)={0.76*vdd} v(xwrite4.data_b)=0 v(xwrite4.enable)=0 v(xwrite4.enable_b)={vdd}
 + v(xwrite4.enable_mid)=0 v(xwrite4.pull)={0.76*vdd}
 * sense amplifiers
-.nodeset v(xsense0.sense)={vdd} v(xsense0.sense_n)=0 v(xsense0.senseb)={vdd} v(xsense0.senseb_n)=0
+.ic v(xsense0.sense)={vdd} v(xsense0.sense_n)=0 v(xsense0.senseb)={vdd} v(xsense0.senseb_n)=0
 + v(xsense0.so_mid)=0 v(xsense0.son_mid)=0 v(xsense0.tail)={0.80*vdd} v(xsense1.sense)={vdd}
 + v(xsense1.sense_n)=0 v(xsense1.senseb)={vdd} v(xsense1.senseb_n)=0 v(xsense1.so_mid)=0
 + v(xsense1.son_mid)=0 v(xsense1.tail)={0.80*vdd} v(xsense2.sense)={vdd} v(xsense2.sense_n)=0
@@ -480,7 +481,7 @@ cw_wl10 WL10 0 16f
 + v(xsense14.tail)={0.80*vdd} v(xsense15.sense)={vdd} v(xsense15.sense_n)=0 v(xsense15.senseb)={vdd}
 + v(xsense15.senseb_n)=0 v(xsense15.so_mid)=0 v(xsense15.son_mid)=0 v(xsense15.tail)={0.80*vdd}
 * output latches
-.nodeset v(xdout0.q_reset_mid)=0 v(xdout0.q_set_mid)={vdd} v(xdout0.qb)=0
+.ic v(xdout0.q_reset_mid)=0 v(xdout0.q_set_mid)={vdd} v(xdout0.qb)=0
 + v(xdout0.qb_reset_mid)={vdd} v(xdout0.qb_set_mid)=0 v(xdout1.q_reset_mid)=0
 + v(xdout1.q_set_mid)={vdd} v(xdout1.qb)={vdd} v(xdout1.qb_reset_mid)={vdd} v(xdout1.qb_set_mid)=0
 + v(xdout2.q_reset_mid)=0 v(xdout2.q_set_mid)={vdd} v(xdout2.qb)=0 v(xdout2.qb_reset_mid)={vdd}
@@ -495,7 +496,9 @@ cw_wl10 WL10 0 16f
 + v(xcell10_4.q)
 * A 100 ps step moved SAE by about 20 ps against 20 ps, at a third of the run time; the split at SAE
 * is hundreds of mV, so the reads do not hang on it.
-.tran 20p {t_end} 0 100p
+* Bypass lets ngspice skip a device whose terminals have not moved (design review, CPU time).
+.option bypass=1
+.tran 20p {t_end} 0 100p uic
 
 .control
 run

@@ -965,3 +965,27 @@ terminal, took 118 minutes on the same seven jobs: 92 minutes for the macro's ro
 faults, and beside them 24 minutes for the core's rows and 47 for its faults. It failed on the
 core's fault ``plate_from_precharge_copy`` (Design failures, core bench voided under the plate
 fault), and the commit after it mends the core bench.
+
+CI stopped the ``.ci/run`` of commit f62e6af at its limit of two hours, after 6,626 s of the
+macro's rows (Design failures, sign-off over its two hours). Two changes take CPU time out
+without moving a result:
+
+- The column bench starts with ``uic`` from the values that its ``.ic`` and ``.nodeset`` cards
+  gave before, and has no operating point. ngspice clears a matrix row across every equation
+  for each held node at each iteration of an operating point, which with 745 held nodes took
+  47 s of a 76 s sample at tt. With both changes, against the 30 samples at tt and the 21 at
+  ss_cold that f62e6af's ``.ci/run`` finished, SAE moved by at most 14 ps, the split at SAE by at
+  most 10 mV of about 1,000 mV, and no read, flip or write changed. The nodes that the start
+  does not list (the devices' own junction and body nodes) settle within 2 mV by 1.7 ns, before
+  the write's window opens.
+- macro_rw, wake and the column bench run with ``.option bypass=1``, with which ngspice skips a
+  device whose terminals have not moved since its last evaluation. Side by side, the first
+  160 ns of macro_rw at tt took 189 s against 242 s, with the same 1,591 time points and every
+  crossing of every saved net at 0.6 V within 52 ps, and a column sample 26.9 s against 30.4 s.
+  Whole runs of macro_rw at tt, sf_cold and fs_hot against f62e6af's gave the same bit errors,
+  access within 1.4 ps, the device voltage within 0.3 mV and every other figure within 2 mV or
+  22 ps; the largest moves were split_at_plate at sf_cold (33.0 mV, now 31.3 mV), step_hold at
+  tt (33.1 mV, now 31.7 mV), vb_undershoot at sf_cold (-92.9 mV, now -93.5 mV) and
+  restore_after_wordline at sf_cold (1.265 ns, now 1.242 ns). Wake at tt gave the same
+  52.683 ns. The core bench gained nothing from bypass (309 s against 301 s side by side) and
+  keeps its operating point, from which its device voltage is taken.

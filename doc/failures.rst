@@ -68,6 +68,21 @@ Sign-off over the hour
    trtol 1 (design review, CPU time). The core's own configuration, which ran after the macro's,
    now runs beside it.
 
+Sign-off over its two hours
+   CI stopped the ``.ci/run`` of commit f62e6af at its limit of two hours, after the macro's
+   rows alone had taken 6,626 s. Two costs stood out. The column bench held 745 nodes through
+   its operating point (the cells by ``.ic``, the periphery's idle state by ``.nodeset``), and
+   ngspice clears a matrix row across all 13,142 equations for each held node at each iteration,
+   so the operating point took 47 s of a 76 s sample at tt, 150 samples a run. And the
+   whole-macro benches evaluated every device at every iteration, although most of the array and
+   the decoder sit still through a cycle. The column bench now starts from the same values with
+   ``uic`` and no operating point, and macro_rw, wake and the column bench run with ngspice's
+   bypass. A column sample at tt took 76 s of analysis before, and 30 s with ``uic`` and 27 s
+   with bypass too (these two side by side); the first 160 ns of macro_rw took 189 s with bypass
+   against 242 s without, side by side. The reads are the same and the edges move by tens of ps
+   (design review, CPU time). The core bench keeps its operating point, which its device-voltage
+   figure needs, and gained nothing from bypass.
+
 Model block run eight times too slow
    The model's access deck gave each charge of the read its own 0 V source in series with one
    VDD source. The run after the header turned on took 20 s for each ns, and stopped once on

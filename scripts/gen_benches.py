@@ -171,17 +171,21 @@ def saves(detail=True, cells=False, extra=(), core=False):
     return lines + [".save i(vvdd)"]
 
 
-def transient(cycles, raw, measures=(), preset=False, trtol=None):
+def transient(cycles, raw, measures=(), preset=False, trtol=None, bypass=False):
     """The run. Measures go in the control section, since a .meas card makes batch ngspice run
     the transient a second time. A preset run starts from its initial conditions, with the
     periphery collapsed.
 
     ngspice drops trtol from 7 to 1 in any circuit that holds XSPICE devices, here the
     co-simulated sequencer and its bridges. A bench that sets trtol keeps that value instead,
-    chosen from a run at tt against trtol 1 (design review, CPU time)."""
+    chosen from a run at tt against trtol 1 (design review, CPU time). A bench with bypass lets
+    ngspice skip a device whose terminals have not moved since its last evaluation, chosen from
+    runs against the same bench without it (design review, CPU time); the benches that average
+    a supply current leave it off."""
     stop = schedule.edge_time(len(cycles))
     tolerance = [f"set xtrtol={trtol}"] if trtol else []
-    return ["", "* run", f".tran 0.1n {ns(stop)} 0 1n" + " uic" * preset, ".control", "set filetype=binary", *tolerance,
+    option = [".option bypass=1"] if bypass else []
+    return ["", "* run", *option, f".tran 0.1n {ns(stop)} 0 1n" + " uic" * preset, ".control", "set filetype=binary", *tolerance,
             "run", f"write {raw}", *measures, "rusage time", ".endc", ".end"]
 
 
@@ -189,7 +193,7 @@ def macro_rw():
     cycles = schedule.read_write()
     lines = header("macro_rw", cycles, decoys=True) + ["", "* array opposite to the first pattern"]
     lines += array_ic(schedule.read_write_preset()) + ["", "* probes, with every net of the wordline core's devices"]
-    lines += saves(core=True) + transient(cycles, "macro_rw.raw", preset=True, trtol=2)
+    lines += saves(core=True) + transient(cycles, "macro_rw.raw", preset=True, trtol=2, bypass=True)
     return lines
 
 
@@ -205,7 +209,7 @@ def power():
 def wake():
     cycles, stored, _ = schedule.wake()
     lines = header("wake", cycles, decoys=True) + ["", "* array and Q preloaded"] + array_ic(stored) + q_preset(schedule.wake_q_preset())
-    lines += ["", "* probes"] + saves() + transient(cycles, "wake.raw", preset=True, trtol=4)
+    lines += ["", "* probes"] + saves() + transient(cycles, "wake.raw", preset=True, trtol=4, bypass=True)
     return lines
 
 
