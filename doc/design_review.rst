@@ -989,3 +989,14 @@ without moving a result:
   restore_after_wordline at sf_cold (1.265 ns, now 1.242 ns). Wake at tt gave the same
   52.683 ns. The core bench gained nothing from bypass (309 s against 301 s side by side) and
   keeps its operating point, from which its device voltage is taken.
+
+The ``.ci/run`` of commit ab2694f passed in 109 minutes on the same seven jobs: 88 minutes for
+the macro's rows and 19 for its faults, and beside them 27 minutes for the core's rows and 57 for
+its faults. Under that load bypass gave macro_rw little (1,836 s to 2,373 s of analysis a corner,
+against 1,991 s to 2,487 s of wall time for f62e6af) and wake 767 s to 853 s (833 s at tt
+before). A column sample took about 45 s of wall time against 84 s, which is most of the saving.
+The run is still close to CI's two hours. The next cuts are the fault phase, which reruns the
+model bench at the five corners two at a time with its four ngspice runs one after another
+(6 minutes a corner, 19 minutes at the end of the run); the core bench's operating point with
+1,013 held nodes (85 s of each of its 20 runs); and the five macro_rw runs, which hold the first
+42 minutes.
