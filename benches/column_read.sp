@@ -308,9 +308,10 @@ cw_wl10 WL10 0 16f
 * except a few stack and tail nodes, and from both sides of every cell, with no operating point.
 * An operating point held to these 745 nodes took about 47 s a sample, more than the transient,
 * because ngspice clears a matrix row across every node for each held node at each iteration; from
-* all zeros it fell back to gmin stepping in about half the samples. The nodes not listed (the
-* devices' own junction and body nodes) are within 2 mV of that operating point by 1.7 ns, before
-* the write's window opens at 1.82 ns, and the read's figures agree within the 100 ps step.
+* all zeros it fell back to gmin stepping in about half the samples. In one sample at tt, the nodes
+* not listed (the devices' own junction and body nodes) were within 2 mV of that operating point by
+* 1.7 ns, before the write's window opens at 1.82 ns, and the read's figures agree within the
+* 100 ps step; no cell of any row moved from its preset in one sample each at tt, ss_cold, ff_hot.
 * control buffers
 .ic v(xbuffer_a0.mid)={vdd} v(xbuffer_a1.mid)=0 v(xbuffer_a2.mid)={vdd} v(xbuffer_a3.mid)=0
 + v(xbuffer_an0.mid)=0 v(xbuffer_an1.mid)={vdd} v(xbuffer_an2.mid)=0 v(xbuffer_an3.mid)={vdd}

@@ -971,13 +971,14 @@ macro's rows (Design failures, sign-off over its two hours). Two changes take CP
 without moving a result:
 
 - The column bench starts with ``uic`` from the values that its ``.ic`` and ``.nodeset`` cards
-  gave before, and has no operating point. ngspice clears a matrix row across every equation
-  for each held node at each iteration of an operating point, which with 745 held nodes took
-  47 s of a 76 s sample at tt. With both changes, against the 30 samples at tt and the 21 at
+  gave before, and has no operating point, which with 745 held nodes took 47 s of a 76 s sample
+  at tt (Design failures, sign-off over its two hours). With both changes, against the 30 samples at tt and the 21 at
   ss_cold that f62e6af's ``.ci/run`` finished, SAE moved by at most 14 ps, the split at SAE by at
   most 10 mV of about 1,000 mV, and no read, flip or write changed. The nodes that the start
-  does not list (the devices' own junction and body nodes) settle within 2 mV by 1.7 ns, before
-  the write's window opens.
+  does not list (the devices' own junction and body nodes) settled within 2 mV by 1.7 ns in one
+  sample at tt, before the write's window opens. In one sample each at tt, ss_cold and ff_hot,
+  every one of the 102 preset cells held its value through the start to 0.1 mV and only row 10,
+  the written row, changed by the end.
 - macro_rw, wake and the column bench run with ``.option bypass=1``, with which ngspice skips a
   device whose terminals have not moved since its last evaluation. Side by side, the first
   160 ns of macro_rw at tt took 189 s against 242 s, with the same 1,591 time points and every
@@ -1000,3 +1001,85 @@ model bench at the five corners two at a time with its four ngspice runs one aft
 (6 minutes a corner, 19 minutes at the end of the run); the core bench's operating point with
 1,013 held nodes (85 s of each of its 20 runs); and the five macro_rw runs, which hold the first
 42 minutes.
+
+CPU time of that run, under its full load, by bench and corner (analysis time in s for the decks,
+ngspice CPU for the command benches, wall time of all 30 samples for the sampled benches):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - macro_rw, analysis
+     - 2098
+     - 2229
+     - 1836
+     - 2373
+     - 2046
+   * - wake, analysis
+     - 821
+     - 853
+     - 767
+     - 912
+     - 779
+   * - power, analysis
+     - 492
+     -
+     -
+     -
+     -
+   * - standby, analysis
+     - 97
+     -
+     - 101
+     -
+     -
+   * - model, CPU of its four ngspice runs
+     - 479
+     - 465
+     - 456
+     - 458
+     - 455
+   * - boost_benefit, CPU of its two ngspice runs
+     - 128
+     - 96
+     - 122
+     - 130
+     - 115
+   * - column_read, 30 seeds, analysis
+     - 924
+     - 879
+     - 953
+     - 868
+     - 913
+   * - column_read, 30 seeds, wall
+     - 1392
+     - 1385
+     - 1475
+     - 1351
+     - 1373
+   * - snm, 30 seeds, wall
+     - 989
+     - 924
+     - 864
+     - 871
+     - 863
+   * - sa_offset, 30 seeds, wall
+     - 116
+     - 119
+     - 112
+     - 115
+     - 102
+   * - wordline (core configuration), wall of the ngspice run
+     - 639
+     - 300
+     - 303
+     - 623
+     - 281
+
+The flow bench took 166 s of wall time. The whole ``.ci/run`` took about 6,520 s of wall time
+(02:28 to 04:17), of which the build and the tests took 140 s.
